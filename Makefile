@@ -6,7 +6,7 @@ STAMP = @date +%s > build/.step_start
 ELAPSED = @echo "time: $(1) $$(( $$(date +%s) - $$(cat build/.step_start) )) s"
 
 TABLE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator.limits.toml
-SIZE_SOURCES := $(TABLE_SOURCES) lib/size.tcl lib/record.tcl bin/pausize
+SIZE_SOURCES := $(TABLE_SOURCES) lib/size.tcl lib/record.tcl bin/pausize blocks/integrator/size.tcl
 
 .PHONY: all tables size netlist tile test check signoff clean
 
@@ -34,7 +34,8 @@ build/integrator/integrator.spice: build/integrator/record.dict lib/netlist.tcl
 	$(PAUSIZE) netlist integrator
 	$(call ELAPSED,netlist)
 
-build/gds/integrator.gds: build/integrator/record.dict lib/tile.tcl lib/record.tcl cells/leaf.tcl lib/devices.tcl bin/pausize
+build/gds/integrator.gds: build/integrator/record.dict lib/tile.tcl lib/record.tcl lib/leaf.tcl lib/devices.tcl \
+		bin/pausize blocks/integrator/tile.tcl
 	$(STAMP)
 	$(PAUSIZE) tile integrator
 	$(call ELAPSED,tile)

@@ -2,9 +2,9 @@ Design review
 =============
 
 This table holds every finding against the integrator plan and the pixel readout plan, from the first review of the
-architecture and from the second review of the plan, with the fix and the test or sign-off run that covers it. A
-finding whose part is not built yet names the work that will add its coverage, and its row stays on
-``signoff/pending`` until then.
+architecture, the second review of the plan and the review of the loop change, with the fix and the test or sign-off
+run that covers it. The numbers follow the architecture's own review. A finding whose part is not built yet names
+the work that will add its coverage, and its row stays on ``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
@@ -36,7 +36,7 @@ Findings of the first review
      - serious
      - The output works between 1.3 V and 2.3 V and restarts at ``vcm`` after reset. The ``openloop`` bench holds the
        output at 1.3 V, 1.8 V and 2.3 V in turn through a DC-only loop and reports the least gain.
-     - ``openloop`` bench: sign-off rows ``dc_gain`` (30 samples at tt) and ``dc_gain_corners`` (every corner). The
+     - ``openloop`` bench: sign-off rows ``dc_gain`` (30 samples at tt) and ``dc_gain_at_corners`` (every corner). The
        least-of-three logic of the deck is tested in ``tests/openloop.test``.
    * - 4
      - ``.noise`` with fully-on thick-oxide switches reads too low or nan, because the kit gives such a switch
@@ -61,7 +61,8 @@ Findings of the first review
      - An ideal 2 uA source into an opened ``ibias`` branch drives the node to hundreds of volts.
      - serious
      - Every testbench feeds ``ibias`` from a PMOS current source biased by an ideal 2 uA reference.
-     - ``benches/openloop.sp`` feeds ``ibias`` this way. The ``power`` bench, which opens the branch, is later work.
+     - ``blocks/integrator/openloop.sp`` and ``blocks/integrator/dac.sp`` feed ``ibias`` this way, with the
+       reference diode on a supply of its own. The ``power`` bench, which opens the branch, is later work.
    * - 8
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
@@ -114,8 +115,8 @@ Findings of the first review
        attempts.
      - Not measured yet. The ``settle`` bench is later work.
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -126,55 +127,116 @@ Cases of the second review
      - Severity
      - Fix
      - Covered by
-   * - R1
-     - With Cs/Ci = 1 and a 1 V reference span, the two choices of reference move the first integrator output 1 V
-       apart, the width of its 1.3 V to 2.3 V window, so a loop that stays inside is forced to first order. A free
-       second-order CIFF loop reaches 0.376 V after reset, 924 mV below the window.
+   * - 17
+     - With Cs/Ci = 1 and a 1 V reference span, the two choices of a 2-level DAC move the first integrator output
+       1 V apart, the width of its 1.3 V to 2.3 V window. A free second-order CIFF loop reaches 0.376 V after
+       reset, 924 mV below the window. The ideal 2-level loop also resolves only about 2,700 levels in 200 cycles,
+       not the 20,100 that the plan counted.
      - serious
-     - None yet. A loop that keeps the window needs Cs/Ci times the reference span near 0.45 V with the swing centred
-       near 1.8 V, or a 3-level DAC. Either is a change of the architecture and gets its own review first. The
-       study and the choices are in "First integrator range in the incremental loop".
-     - Sign-off row ``loop_window`` (``tools/loop_window.tcl`` with Cs/Ci read from the extracted netlist), pending
-       as ``integrator:spec:loop_window``. ``tests/loop_window.test`` and ``tests/loopmodel.test``.
-   * - R1a
-     - Found with R1: the ideal 2-level loop resolves about 2,700 levels over its input span in 200 cycles (worst
-       error about 3 LSB), not the 20,100 levels that the plan counts. 20,100 is the number of output codes.
+     - The loop is CIFF with a 3-level DAC, a 0.85 V reference span, a centre of 1.8 V, a dead band of 0.7 and
+       350 cycles, and Cs is split into two halves for the middle level ("First integrator range in the
+       incremental loop").
+     - Sign-off rows ``loop_window`` and ``loop_levels`` (``blocks/integrator/loop.tcl`` with Csa, Csb and Ci read
+       from the extracted netlist). ``tests/loop.test``, ``tests/loopmodel.test``, and the second simulation of
+       the loop in ``tests/loop_second.tcl`` against the model's levels.
+   * - 18
+     - A comparator and a bench that both read "high gain below the threshold voltage" agree with each other and
+       pick the saturated high-gain sample for a bright pixel.
      - serious
-     - None yet. 14 bits need about 500 cycles with a 2-level DAC or about 320 to 350 with a 3-level DAC, so the
-       conversion time of the plan does not hold. This belongs to the modulator of the next release.
-     - ``tools/loop_study.tcl``. Listed on ``signoff/pending`` under ``unbuilt:modulator``.
-   * - R2
-     - Gain select polarity is undefined, and reading the threshold as a voltage picks the saturated high-gain sample
-       for a bright pixel.
-     - serious
-     - The rule is written in "Pixel and column readout: rules for the benches": threshold and range are collected
-       signal, and high gain is picked when the column voltage is above the threshold voltage.
+     - Threshold and range are collected signal below the reset level, and high gain is picked above the threshold
+       voltage ("Pixel and column readout: rules for the benches").
      - Not built yet. Pending as ``pixel:spec:gain_select_branch``.
-   * - R3
+   * - 19
      - A rising step alone passes row settling while the falling step, discharged by the bias sink only, slews for
        about 3 us.
      - serious
-     - The ``column`` bench takes the slower of a rising and a falling 1 V step, and the sizing sizes the bias for the
-       falling one.
+     - The ``column`` bench takes the slower of a rising and a falling 1 V step, and the sizing sizes the bias for
+       the falling one.
      - Not built yet. Pending as ``pixel:spec:row_settle``.
-   * - R4
+   * - 20
      - A binned-sum bench whose patterns all share one total charge passes a clipped or nonlinear readout.
      - serious
      - The ``binning`` bench tests unequal patterns at several totals against a calibration at one total.
      - Not built yet. Pending as ``pixel:spec:binned_sum``.
-   * - R5
+   * - 21
      - The column bias row reports the value that the sizing chose, not the current that flows.
-     - minor
+     - serious
      - ``column.i_bias_ua`` is the current measured through the extracted bias source at the highest line level.
      - Not built yet. Pending as ``pixel:spec:column_bias``.
+
+Findings of the loop change review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A separate middle reference sets the linearity, since its error times the input-dependent count of middle
+       decisions bends the transfer curve. 200 uV off leaves 1.7 to 2.0 LSB after a gain and offset fit.
+     - serious
+     - No middle reference. Cs is split into Csa and Csb with the selects ``daca`` and ``dacb``, the middle level
+       puts one half on each reference, and the modulator swaps the halves at each middle decision. Each reference
+       switch is gated by ``phi2d``, so no code joins ``vrefp`` to ``vrefn``. The capacitor array puts Csa, Csb
+       and Ci on one centroid.
+     - Sign-off row ``dac_step`` (``blocks/integrator/dac.tcl``: all four codes, both middle codes included, at
+       every corner on the extracted block). The loop rows run with the extracted halves. ``tests/loopmodel.test``
+       (halves 0.5 % apart, swap on against swap off), ``tests/dac.test`` (unequal halves shift only the middle
+       codes), ``tests/tile.test`` (one centroid for Csa, Csb and Ci).
+   * - 23
+     - With the dead band at 0.5, comparator thresholds 5.3 mV inward take the first integrator past the margin,
+       and 10.6 mV inward take it outside 1.3 V to 2.3 V.
+     - serious
+     - The nominal dead band is 0.7, and the window holds for dead bands from 0.5 to 0.85, which leaves each
+       threshold +/- 16 mV of offset.
+     - Sign-off rows ``loop_window`` and ``loop_levels``, each the worst of the dead bands 0.55, 0.7 and 0.85 and
+       of the two cases with one threshold at each edge of the budget.
+       ``tests/loop.test`` and ``tests/loopmodel.test`` (a dead band just past the edge where the window is left).
+   * - 24
+     - A fixed threshold voltage for gain select misses the trip row at the corners, because the follower's reset
+       level moves by about 150 mV, and a bench that drives the column directly passes such a design.
+     - serious
+     - The comparator compares the high-gain sample with the same pixel's reset sample less the threshold, and both
+       gain select rows are measured through the extracted pixel with injected charge at every corner.
+     - Not built yet. Pending under ``pixel:*`` (rows ``gain_select_trip``, ``gain_select_branch`` and their rows at
+       every corner).
+   * - 25
+     - A clocked transient with a forced 0.05 ns step makes ``power`` and ``settle`` alone take about 52 minutes of
+       2 cores.
+     - serious
+     - Benches give ngspice a time step of 0.2 ns or more and let it place its own points at the clock edges, and
+       each bench keeps to the run-time budget of the plan.
+     - The ``dac`` bench runs ``.tran 0.2n 400n``. CI prints the wall time of every step, and each landing records
+       the whole CI time on 2 cores.
+   * - 26
+     - The phase 1 path of the 2 kOhm source and two switches has a time constant up to 4 ns, so a 0.765 V kick
+       takes about 39 ns of the 47 ns phase to settle to 41.5 uV.
+     - minor
+     - Every switch keeps its time constant with the capacitance it switches under 1 ns at every corner, with the
+       MiM capacitance of that corner and 0.2 pF more for wiring and junctions. The modulator model will take in the
+       settling error of both phases.
+     - ``tests/size.test`` (every switch under 1 ns, cap setting of each corner). The ``dac`` bench drives ``vin``
+       through 2 kOhm. The loop model with settling errors is modulator work (``unbuilt:modulator``).
+   * - 27
+     - Beyond the reference span the first integrator runs away and clips, and the OTA's recovery within reset is
+       not benched.
+     - minor
+     - The modulator release adds a bench of an overrange conversion followed by a normal one.
+     - Not built yet (``unbuilt:modulator``).
 
 Predicted and measured unity-gain frequency
 -------------------------------------------
 
 The design record predicts the unity-gain frequency of the OTA as gm1/(2 pi CL), with CL the phase 2 load: the
-0.25 pF next stage, Ci in series with Cs and the input capacitance, and 0.1 pF for wiring. At tt the record gives
-gm1 = 301.1 uS and CL = 0.856 pF, so the prediction is 301.1 uS / (2 pi x 0.856 pF) = 56.0 MHz. The ``openloop``
-bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to 0 dB with the same load.
+0.25 pF next stage, Ci in series with Cs and the input capacitance, and 0.1 pF for wiring. At tt the record of the
+split-capacitor design gives gm1 = 301.1 uS and CL = 0.865 pF, so the prediction is 301.1 uS / (2 pi x 0.865 pF) =
+55.4 MHz. The ``openloop`` bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to 0 dB with the same
+load.
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +245,19 @@ bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to 0 dB with
      - ugf at tt
      - Against the prediction
    * - Design record (``pausize size integrator``)
-     - 56.0 MHz
+     - 55.4 MHz
      -
    * - ``signoff sim signoff/integrator.toml openloop --schematic --corner tt --samples 0``
-     - 47.5 MHz
+     - 46.9 MHz
      - -15 %
    * - ``signoff sim signoff/integrator.toml openloop --corner tt --samples 0`` (extracted)
-     - 39.2 MHz
-     - -30 %
+     - 38.3 MHz
+     - -31 %
 
-The schematic figure implies an effective load of 301.1 uS / (2 pi x 47.5 MHz) = 1.01 pF, so the device capacitance
-at the output adds about 0.15 pF that the prediction leaves out. The extracted figure implies 1.22 pF. The
-extraction puts about 170 fF of wiring on ``vout`` and 140 fF on ``vsum``, from tracks and risers that span several
-rows. The same runs give a phase margin of 63 degrees on the schematic and 61 degrees after extraction. The
-comparison catches a factor of 2 in gm or in the load, but the 0.1 pF wiring allowance is too small for this layout.
-The ``trust`` bench and its 20 % row are later work, and the prediction will need the extracted wiring of ``vout``
-and ``vsum`` before that row can pass.
+The schematic figure implies an effective load of 301.1 uS / (2 pi x 46.9 MHz) = 1.02 pF, so the device capacitance
+at the output adds about 0.15 pF that the prediction leaves out. The extracted figure implies 1.25 pF. The
+extraction puts 189 fF of wiring on ``vout`` and 160 fF on ``vsum``, from tracks and risers that span several rows.
+The same runs give a phase margin of 62.5 degrees on the schematic and 60.1 degrees after extraction. The comparison
+catches a factor of 2 in gm or in the load, but the 0.1 pF wiring allowance is too small for this layout. The
+``trust`` bench and its 20 % row are later work, and the prediction will need the extracted wiring of ``vout`` and
+``vsum`` before that row can pass.

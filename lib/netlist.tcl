@@ -2,7 +2,6 @@
 
 namespace eval ::pausize::netlist {
     variable cap_model sky130_fd_pr__cap_mim_m3_1
-    variable cap_side 7
 }
 
 # Format one transistor line, one unit finger times its finger count
@@ -23,7 +22,6 @@ proc ::pausize::netlist::transistor {name device} {
 # Write the subcircuit of a design record
 proc ::pausize::netlist::subcircuit {cell record} {
     variable cap_model
-    variable cap_side
     set lines [list "* $cell schematic, written by pausize netlist from the design record"]
     lappend lines ".subckt $cell [join [dict get $record ports]]"
 
@@ -34,9 +32,10 @@ proc ::pausize::netlist::subcircuit {cell record} {
 
     # Capacitors, top plate first
     dict for {name cap} [dict get $record caps] {
+        set side [dict get $record cap_unit side]
         lappend lines [format "X%s %s %s %s w=%s l=%s m=%d" $name \
             [dict get $cap top] [dict get $cap bottom] $cap_model \
-            $cap_side $cap_side [dict get $cap units]]
+            $side $side [dict get $cap units]]
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"

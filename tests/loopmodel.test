@@ -4,7 +4,7 @@ package require tcltest 2
 ::tcltest::configure -verbose {start pass error}
 ::tcltest::configure {*}$argv
 
-source [file join [file dirname [file normalize [info script]]] .. lib loopmodel.tcl]
+source [file join [file dirname [file normalize [info script]]] .. blocks integrator loopmodel.tcl]
 namespace eval ::loopmodel::test {
     namespace path ::pausize::loopmodel
     namespace import ::tcltest::test
@@ -213,6 +213,107 @@ test loopmodel-4.15 {garbled window edge fails} -body {
     overshoot [sweep $params {0.3 0.7}] low 2.3
 } -returnCodes error -result {loopmodel: window edge must be a number, got 'low'}
 
+test loopmodel-4.16 {half of Cs at zero fails} -body {
+    configure -a1a 0
+} -returnCodes error -result {loopmodel: parameter -a1a must be above zero, got '0.0'}
+
+test loopmodel-4.17 {garbled half of Cs fails} -body {
+    configure -a1b half
+} -returnCodes error -result {loopmodel: parameter -a1b must be a number, got 'half'}
+
+test loopmodel-4.18 {negative lower dead band fails} -body {
+    configure -quantizer 3 -deadband_lower -0.1
+} -returnCodes error -result {loopmodel: parameter -deadband_lower must not be negative, got '-0.1'}
+
+test loopmodel-4.19 {garbled swap fails} -body {
+    configure -quantizer 3 -swap maybe
+} -returnCodes error -result {loopmodel: parameter -swap must be 0 or 1, got 'maybe'}
+
+
+# Split sampling capacitor
+test loopmodel-5.1 {halves default to a1/2 each and both dead bands to -deadband} -body {
+    set params [configure -a1 0.8 -quantizer 3 -deadband 0.7]
+    lmap key {a1a a1b deadband_upper deadband_lower swap} {dict get $params $key}
+} -result {0.4 0.4 0.7 0.7 1}
+
+test loopmodel-5.2 {one dead band can be set apart from -deadband} -body {
+    set params [configure -quantizer 3 -deadband 0.7 -deadband_lower 0.85]
+    lmap key {deadband_upper deadband_lower} {dict get $params $key}
+} -result {0.7 0.85}
+
+test loopmodel-5.3 {swap is off by default for the 2-level loop} -body {
+    dict get [configure] swap
+} -result 0
+
+test loopmodel-5.4 {equal halves give the same conversion with and without the swap} -body {
+    set loop {-quantizer 3 -M 350 -vref 0.85 -span 0.68 -a2 0.25 -center 1.8 -deadband 0.7}
+    set differ {}
+    foreach input {0.09 0.2345 0.425 0.61 0.76} {
+        set on [convert [configure {*}$loop -swap 1] $input]
+        set off [convert [configure {*}$loop -swap 0] $input]
+        if {[dict get $on outputs] ne [dict get $off outputs] || [dict get $on estimate] != [dict get $off estimate]} {
+            lappend differ $input
+        }
+    }
+    set differ
+} -result {}
+
+test loopmodel-5.5 {middle level sums both halves and the swap alternates them} -body {
+    set loop {-quantizer 3 -vref 1.0 -a1a 0.6 -a1b 0.4 -center 1.3}
+    set result {}
+    foreach swap {1 0} {
+        set outputs [dict get [convert [configure {*}$loop -swap $swap] 0.5] outputs]
+        lappend result {*}[lmap value [lrange $outputs 0 1] {format %.6f $value}]
+    }
+    set result
+} -result {1.200000 1.300000 1.200000 1.100000}
+
+test loopmodel-5.6 {lopsided thresholds mirror when the input and the dead bands trade sides} -body {
+    set loop {-quantizer 3 -M 350 -vref 0.85 -span 0.68 -a2 0.25 -center 1.3}
+    set upper [configure {*}$loop -deadband_upper 0.55 -deadband_lower 0.85]
+    set lower [configure {*}$loop -deadband_upper 0.85 -deadband_lower 0.55]
+    set broken {}
+    foreach input {0.13 0.3 0.47 0.71} {
+        set one [convert $upper $input]
+        set other [convert $lower [expr {0.85 - $input}]]
+        set mirrored [lmap value [dict get $other outputs] {expr {2.6 - $value}}]
+        foreach a [dict get $one outputs] b $mirrored {
+            if {abs($a - $b) > 1e-12} {
+                lappend broken $input
+                break
+            }
+        }
+        if {abs([dict get $one error] + [dict get $other error]) > 1e-12} {
+            lappend broken $input
+        }
+    }
+    list $broken [expr {[dict get [convert $upper 0.3] outputs] ne [dict get [convert $lower 0.3] outputs]}]
+} -result {{} 1}
+
+test loopmodel-5.7 {swapping halves 0.5 % apart removes the middle-level bend} -body {
+    set loop {-quantizer 3 -M 350 -vref 0.85 -span 0.68 -a2 0.25 -center 1.8 -deadband 0.7 -a1a 0.50125 -a1b 0.49875}
+    set inputs [inputs [configure {*}$loop] 2001 500 1]
+    set on [dict get [sweep [configure {*}$loop -swap 1] $inputs] worst_lsb_fit]
+    set off [dict get [sweep [configure {*}$loop -swap 0] $inputs] worst_lsb_fit]
+    puts [format "loopmodel.test: halves 0.5 %% apart, worst error after fit %.3f LSB with the swap, %.3f LSB without" $on $off]
+    list [expr {$on < 0.5}] [expr {$off > 10.0 * $on}]
+} -result {1 1}
+
+test loopmodel-5.8 {three-level loop counts its middle decisions} -body {
+    set params [configure -quantizer 3 -M 350 -vref 0.85 -span 0.68 -a2 0.25 -center 1.8 -deadband 0.7]
+    set middles [dict get [convert $params 0.425] middles]
+    list [expr {$middles > 0 && $middles < 350}] [dict get [convert [configure] 0.425] middles]
+} -result {1 0}
+
+test loopmodel-5.9 {the lower dead band sets the vrefn decision} -body {
+    set loop {-quantizer 3 -M 350 -vref 0.85 -span 0.68 -a2 0.25 -center 1.8}
+    set result {}
+    foreach {upper lower} {0.1 1.2 1.2 0.1} {
+        set params [configure {*}$loop -deadband_upper $upper -deadband_lower $lower]
+        lappend result [format %.4f [lindex [dict get [convert $params 0.425] outputs] 0]]
+    }
+    set result
+} -result {1.3000 1.7250}
 }
 
 set failed $::tcltest::numTests(Failed)

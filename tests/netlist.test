@@ -12,7 +12,8 @@ set record [dict create \
     devices [dict create \
         m1 {unit n1 fingers 7 d n1 g vcm s tail b vss role bias} \
         mp {unit p8 fingers 1 d vbpc g vbpc s vdd b vdd role bias}] \
-    caps [dict create cs {top ct bottom cb units 10}] \
+    caps [dict create csa {top ct bottom cba units 6}] \
+    cap_unit {side 6.45 fF 83.2} \
     ports {vdd vss vcm} \
     corners {}]
 
@@ -26,7 +27,7 @@ test netlist-2 {the narrow bias finger keeps its own width} -body {
 
 test netlist-3 {a capacitor names its top plate first} -body {
     set text [::pausize::netlist::subcircuit integrator $record]
-    regexp -line {^Xcs ct cb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10$} $text
+    regexp -line {^Xcsa ct cba sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45 m=6$} $text
 } -result 1
 
 test netlist-4 {the subcircuit carries the ports in order} -body {

@@ -6,12 +6,12 @@ namespace eval ::openloop::test {
     namespace import ::tcltest::*
 
     variable here [file dirname [file normalize [info script]]]
-    variable bench [file join $here .. benches openloop.sp]
+    variable bench [file join $here .. blocks integrator openloop.sp]
     variable cases [file join $here cases openloop]
     variable root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         openloop-[pid]-[clock milliseconds]]
     variable ports {vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n
-        phi2b dac rst pd vout}
+        phi2b daca dacb rst pd vout}
 }
 
 set ::openloop::test::standalone [expr {[file normalize $::argv0] eq [file normalize [info script]]}]

@@ -6,14 +6,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {devices tile} {
     source [file join $root lib $name.tcl]
 }
-puts "tile.test: folding, interleaving and the capacitor checkerboard"
+source [file join $root blocks integrator tile.tcl]
+puts "tile.test: folding, interleaving and the capacitor array"
 
 set record [dict create devices [dict create \
     m1 {unit n1 fingers 3} \
     m2 {unit n1 fingers 3} \
     m3 {unit n1 fingers 2} \
     mt {unit n2 fingers 40}] \
-    caps [dict create cs {units 10} ci {units 10}]]
+    caps [dict create csa {units 6} csb {units 6} ci {units 12}]]
 
 test tile-expand-1 {each finger becomes one token} -body {
     ::pausize::tile::expand $record {m3 m1}
@@ -43,46 +44,88 @@ test tile-fold-2 {one finger past the width limit starts a new row} -body {
 
 set ::pausize::tile::row_width_max 64.0
 
-test tile-caps-1 {the array holds equal Cs and Ci inside a ring of dummies} -body {
-    set layout [::pausize::tile::capacitors $record]
-    set counts [dict create cs 0 ci 0 dummy 0]
+# Centroid of each kind of unit in an array, as {row column}
+proc centroids {layout} {
+    set sums [dict create]
+    foreach line $layout r [lsearch -all $layout *] {
+        foreach kind $line c [lsearch -all $line *] {
+            if {$kind eq "dummy"} continue
+            dict lappend sums $kind [list $r $c]
+        }
+    }
+    set result [dict create]
+    foreach kind [lsort [dict keys $sums]] {
+        set rows 0.0
+        set columns 0.0
+        foreach point [dict get $sums $kind] {
+            set rows [expr {$rows + [lindex $point 0]}]
+            set columns [expr {$columns + [lindex $point 1]}]
+        }
+        set count [llength [dict get $sums $kind]]
+        dict set result $kind [list [expr {$rows / $count}] [expr {$columns / $count}]]
+    }
+    return $result
+}
+
+test tile-caps-1 {the array holds both halves and Ci inside a ring of dummies} -body {
+    set layout [::pausize::integrator::capacitors $record]
+    set counts [dict create csa 0 csb 0 ci 0 dummy 0]
     foreach line $layout {
         foreach kind $line {
             dict incr counts $kind
         }
     }
-    list [llength $layout] $counts [lsort -unique [lindex $layout 0]] \
+    list [llength $layout] [llength [lindex $layout 0]] $counts [lsort -unique [lindex $layout 0]] \
         [lsort -unique [lindex $layout end]] [lindex $layout 1 0] [lindex $layout 1 end]
-} -result {6 {cs 10 ci 10 dummy 22} dummy dummy dummy dummy}
+} -result {8 6 {csa 6 csb 6 ci 12 dummy 24} dummy dummy dummy dummy}
 
-test tile-caps-2 {neighbouring units alternate between Cs and Ci} -body {
-    set layout [::pausize::tile::capacitors $record]
-    list [lrange [lindex $layout 1] 1 2] [lrange [lindex $layout 2] 1 2]
-} -result {{cs ci} {ci cs}}
+test tile-caps-2 {Ci and the halves of Cs alternate like a checkerboard} -body {
+    set layout [::pausize::integrator::capacitors $record]
+    list [lrange [lindex $layout 1] 1 4] [lrange [lindex $layout 2] 1 4]
+} -result {{ci csa ci csb} {csa ci csb ci}}
 
-test tile-caps-3 {Cs and Ci share one centroid} -body {
-    set layout [::pausize::tile::capacitors $record]
-    foreach kind {cs ci} {
-        set sum($kind) {0 0}
-    }
-    foreach line $layout r [lsearch -all $layout *] {
-        foreach kind $line c [lsearch -all $line *] {
-            if {$kind eq "dummy"} continue
-            lassign $sum($kind) sr sc
-            set sum($kind) [list [expr {$sr + $r}] [expr {$sc + $c}]]
-        }
-    }
-    expr {$sum(cs) eq $sum(ci)}
+test tile-caps-3 {Csa, Csb and Ci share one centroid} -body {
+    centroids [::pausize::integrator::capacitors $record]
+} -result {ci {3.5 2.5} csa {3.5 2.5} csb {3.5 2.5}}
+
+test tile-caps-4 {the centroid check sees one unit moved} -body {
+    set layout [::pausize::integrator::capacitors $record]
+    lset layout 1 2 csb
+    lset layout 1 4 csa
+    expr {[dict get [centroids $layout] csa] ne [dict get [centroids $layout] ci]}
 } -result 1
 
-test tile-caps-4 {unequal capacitors are refused} -body {
-    ::pausize::tile::capacitors [dict set record caps ci units 8]
-} -returnCodes error -match glob -result {the checkerboard needs*}
+# Copy the record with other unit counts
+proc with_caps {record csa csb ci} {
+    dict set record caps [dict create csa [list units $csa] csb [list units $csb] ci [list units $ci]]
+    return $record
+}
 
-test tile-caps-5 {a count that does not fill the rows is refused} -body {
-    set odd [dict set record caps cs units 6]
-    ::pausize::tile::capacitors [dict set odd caps ci units 6]
-} -returnCodes error -result {12 capacitor units do not fill rows of 5}
+test tile-caps-5 {unequal halves are refused} -body {
+    ::pausize::integrator::capacitors [with_caps $record 4 8 12]
+} -returnCodes error -match glob -result {the array needs equal halves*}
+
+test tile-caps-6 {Ci unequal to Cs is refused} -body {
+    ::pausize::integrator::capacitors [with_caps $record 6 6 10]
+} -returnCodes error -match glob -result {the array needs equal halves*}
+
+test tile-caps-7 {odd halves are refused} -body {
+    ::pausize::integrator::capacitors [with_caps $record 5 5 10]
+} -returnCodes error -result {the array needs an even number of units in each half of Cs, got 5}
+
+test tile-caps-8 {a count that does not fill the array's width is refused} -body {
+    set ::pausize::integrator::cap_columns 6
+    ::pausize::integrator::capacitors [with_caps $record 4 4 8]
+} -cleanup {
+    set ::pausize::integrator::cap_columns 4
+} -returnCodes error -result {16 capacitor units do not fill a symmetric array 6 wide}
+
+test tile-caps-9 {an array with no point symmetry for the odd squares is refused} -body {
+    set ::pausize::integrator::cap_columns 3
+    ::pausize::integrator::capacitors $record
+} -cleanup {
+    set ::pausize::integrator::cap_columns 4
+} -returnCodes error -result {24 capacitor units do not fill a symmetric array 3 wide}
 
 # Channels for riser placement: net -> {low high}, one dict per channel
 proc channels {kinds args} {

@@ -8,11 +8,16 @@ namespace eval ::pausize::loopmodel {
         topology ciff \
         quantizer 2 \
         deadband 0.5 \
+        deadband_upper {} \
+        deadband_lower {} \
         M 200 \
         vref 1.0 \
         span 0.8 \
         a1 1.0 \
         a2 1.0 \
+        a1a {} \
+        a1b {} \
+        swap {} \
         b2 {} \
         c1 {} \
         c0 0.0 \
@@ -65,27 +70,58 @@ proc ::pausize::loopmodel::configure {args} {
 
     # Check the numbers
     foreach key {deadband vref span a1 a2 b2 c1 c0 reset center} {
-        set value [dict get $params $key]
-        if {![string is double -strict $value]} {
-            error "loopmodel: parameter -$key must be a number, got '$value'"
-        }
-        if {$value != $value || abs($value) == Inf} {
-            error "loopmodel: parameter -$key must be a finite number, got '$value'"
-        }
-        dict set params $key [expr {double($value)}]
+        dict set params $key [number $params $key]
     }
     foreach key {vref span a1 a2} {
         if {[dict get $params $key] <= 0} {
             error "loopmodel: parameter -$key must be above zero, got '[dict get $params $key]'"
         }
     }
-    if {[dict get $params deadband] < 0} {
-        error "loopmodel: parameter -deadband must not be negative, got '[dict get $params deadband]'"
-    }
     if {[dict get $params span] > [dict get $params vref]} {
         error "loopmodel: input span [dict get $params span] V is wider than the reference span [dict get $params vref] V"
     }
+
+    # Split Cs into equal halves and both thresholds into one dead band by default
+    foreach {key source} {a1a a1 a1b a1 deadband_upper deadband deadband_lower deadband} {
+        if {[dict get $params $key] eq {}} {
+            set value [dict get $params $source]
+            dict set params $key [expr {$source eq "a1" ? $value / 2.0 : $value}]
+        } else {
+            dict set params $key [number $params $key]
+        }
+    }
+    foreach key {a1a a1b} {
+        if {[dict get $params $key] <= 0} {
+            error "loopmodel: parameter -$key must be above zero, got '[dict get $params $key]'"
+        }
+    }
+    foreach key {deadband deadband_upper deadband_lower} {
+        if {[dict get $params $key] < 0} {
+            error "loopmodel: parameter -$key must not be negative, got '[dict get $params $key]'"
+        }
+    }
+
+    # Swap the halves at every middle decision of the 3-level loop by default
+    set swap [dict get $params swap]
+    if {$swap eq {}} {
+        set swap [expr {$quantizer == 3}]
+    } elseif {![string is boolean -strict $swap]} {
+        error "loopmodel: parameter -swap must be 0 or 1, got '$swap'"
+    }
+    dict set params swap [expr {$swap ? 1 : 0}]
     return $params
+}
+
+# Read one parameter as a finite number
+proc ::pausize::loopmodel::number {params key} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        error "loopmodel: parameter -$key must be a number, got '$value'"
+    }
+    if {$value != $value || abs($value) == Inf} {
+        error "loopmodel: parameter -$key must be a finite number, got '$value'"
+    }
+    return [expr {double($value)}]
 }
 
 # Widen a range by one value
@@ -134,58 +170,104 @@ proc ::pausize::loopmodel::noise_gain {params} {
 #
 # The input is given as vin - vrefn. Each cycle the quantizer picks the DAC
 # level from the states left by the previous cycle, the first integrator
-# moves by a1 (vin - vref) and the second integrator then takes in the new
-# first integrator output. The quantizer selects vrefp only for an input
-# above its threshold, so the first cycle after reset selects vrefn and
+# moves by a1a (vin - va) + a1b (vin - vb), where va and vb are the
+# references on the two halves of Cs, and the second integrator then takes in
+# the new first integrator output. The quantizer selects vrefp only for an
+# input above its threshold, so the first cycle after reset selects vrefn and
 # moves the first integrator upward.
+#
+# The middle level puts Csa on vrefp and Csb on vrefn, or the reverse when
+# the halves are swapped after each middle decision. The thresholds and the
+# decimator use the nominal a1, as the comparators and the digital constants
+# do not follow the drawn capacitors.
 proc ::pausize::loopmodel::convert {params input} {
     dict with params {}
     set half [expr {$vref / 2.0}]
     set w [expr {double($input) - $half}]
     set offset [expr {$center - $reset}]
-    set threshold [expr {$quantizer == 3 ? $deadband * $a1 * $a2 * $half : 0.0}]
+    set scale [expr {$a1 * $a2 * $half}]
+    set upper [expr {$quantizer == 3 ? $deadband_upper * $scale : 0.0}]
+    set lower [expr {$quantizer == 3 ? -$deadband_lower * $scale : 0.0}]
+    set two [expr {$quantizer == 2}]
+    set ciff [expr {$topology eq "ciff"}]
+    set cifb [expr {$topology eq "cifb"}]
+    set feed [expr {$c0 * $w}]
+
+    # Work out the step of the first integrator for each DAC choice
+    set gain [expr {$a1a + $a1b}]
+    set split [expr {($a1a - $a1b) * $half}]
+    set step_up [expr {$gain * ($w - $half)}]
+    set step_down [expr {$gain * ($w + $half)}]
+    set step_a [expr {$gain * $w - $split}]
+    set step_b [expr {$gain * $w + $split}]
 
     set x1 0.0
     set x2 0.0
     set acc1 0
     set acc2 0
     set outputs {}
-    set range1 {}
-    set range2 {}
+    set least Inf
+    set greatest -Inf
+    set least2 Inf
+    set greatest2 -Inf
     set step 0.0
+    set next_a 1
+    set middles 0
 
     for {set n 0} {$n < $M} {incr n} {
         # Pick the DAC level
-        if {$topology eq "ciff"} {
-            set y [expr {$x2 + $c1 * ($x1 - $offset) + $c0 * $w}]
-        } elseif {$topology eq "cifb"} {
+        if {$ciff} {
+            set y [expr {$x2 + $c1 * ($x1 - $offset) + $feed}]
+        } elseif {$cifb} {
             set y $x2
         } else {
-            set y [expr {$x1 - $offset + $c0 * $w}]
+            set y [expr {$x1 - $offset + $feed}]
         }
-        if {$y > $threshold} {
+        if {$y > $upper} {
             set level 1
-        } elseif {$quantizer == 2 || $y < -$threshold} {
+            set delta $step_up
+        } elseif {$two || $y < $lower} {
             set level -1
+            set delta $step_down
         } else {
             set level 0
+            incr middles
+            if {$next_a} {
+                set delta $step_a
+            } else {
+                set delta $step_b
+            }
+            if {$swap} {
+                set next_a [expr {!$next_a}]
+            }
         }
 
         # Integrate the input against the DAC level
-        set delta [expr {$a1 * ($w - $level * $half)}]
         set x1 [expr {$x1 + $delta}]
-        set step [expr {max($step, abs($delta))}]
+        if {abs($delta) > $step} {
+            set step [expr {abs($delta)}]
+        }
         set output [expr {$reset + $x1}]
         lappend outputs $output
-        set range1 [extend $range1 $output]
+        if {$output < $least} {
+            set least $output
+        }
+        if {$output > $greatest} {
+            set greatest $output
+        }
 
         # Integrate the first integrator output
-        if {$topology eq "ciff"} {
+        if {$ciff} {
             set x2 [expr {$x2 + $a2 * ($x1 - $offset)}]
-        } elseif {$topology eq "cifb"} {
+        } elseif {$cifb} {
             set x2 [expr {$x2 + $a2 * ($x1 - $offset - $b2 * $level * $half)}]
         }
-        set range2 [extend $range2 $x2]
+        if {$x2 < $least2} {
+            set least2 $x2
+        }
+        if {$x2 > $greatest2} {
+            set greatest2 $x2
+        }
 
         # Accumulate the DAC levels
         incr acc1 $level
@@ -199,7 +281,7 @@ proc ::pausize::loopmodel::convert {params input} {
     if {$topology eq "first"} {
         set estimate [expr {($half * $acc1 + $offset / $a1) / ($M - 1.0 + $c0 / $a1)}]
     } else {
-        set ratio [expr {$topology eq "cifb" ? $b2 / $a1 : 0.0}]
+        set ratio [expr {$cifb ? $b2 / $a1 : 0.0}]
         set total [expr {$M * ($M + 1) / 2.0}]
         set estimate [expr {($half * ($acc2 + $ratio * $acc1) + $M * $offset / $a1) / $total}]
     }
@@ -209,9 +291,10 @@ proc ::pausize::loopmodel::convert {params input} {
         error [expr {$estimate - $w}] \
         residue $x2 \
         outputs $outputs \
-        range1 $range1 \
-        range2 $range2 \
+        range1 [list $least $greatest] \
+        range2 [list $least2 $greatest2] \
         step $step \
+        middles $middles \
     ]
 }
 
@@ -330,7 +413,9 @@ proc ::pausize::loopmodel::sweep {params inputs} {
 # Measure how far the first integrator went past a window
 #
 # The result is in volts and is zero when every output stayed inside. An
-# edge that is reached exactly counts as inside.
+# edge that is reached exactly counts as inside. Steps that sum to the edge
+# exactly can land a few fV past it in doubles, so an excess of 1 nV or less
+# counts as inside too.
 proc ::pausize::loopmodel::overshoot {summary low high} {
     foreach value [list $low $high] {
         if {![string is double -strict $value] || $value != $value} {
@@ -341,5 +426,9 @@ proc ::pausize::loopmodel::overshoot {summary low high} {
         error "loopmodel: window low $low V is not below high $high V"
     }
     lassign [dict get $summary range1] least greatest
-    return [expr {max(0.0, $low - $least, $greatest - $high)}]
+    set excess [expr {max(0.0, $low - $least, $greatest - $high)}]
+    if {$excess <= 1e-9} {
+        return 0.0
+    }
+    return $excess
 }

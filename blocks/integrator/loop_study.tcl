@@ -1,16 +1,16 @@
 # Loop range study
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib loopmodel.tcl]
+source [file join $here loopmodel.tcl]
 
-set usage "usage: tclsh tools/loop_study.tcl ?-points N? ?-random N? ?-seed N? ?-tables LIST? ?loop parameters?
+set usage "usage: tclsh blocks/integrator/loop_study.tcl ?-points N? ?-random N? ?-seed N? ?-tables LIST? ?loop parameters?
 Loop parameters replace the tables with one row for that loop."
 
 # Read the options
 set points 2001
 set random 500
 set seed 1
-set tables {reviewer resolution window cost}
+set tables {reviewer resolution window cost chosen edges}
 set custom {}
 if {[llength $argv] % 2} {
     puts stderr $usage
@@ -30,7 +30,7 @@ if {![string is list $tables] || [llength $tables] == 0} {
     exit 2
 }
 foreach table $tables {
-    if {$table ni {reviewer resolution window cost}} {
+    if {$table ni {reviewer resolution window cost chosen edges}} {
         puts stderr "loop_study: unknown table '$table'"
         puts stderr $usage
         exit 2
@@ -67,6 +67,9 @@ proc study::past {row low high} {
     set over [overshoot $row $low $high]
     if {$over == 0} {
         return inside
+    }
+    if {$over < 0.001} {
+        return [format "%.2f mV out" [expr {1000.0 * $over}]]
     }
     return [format "%.0f mV out" [expr {1000.0 * $over}]]
 }
@@ -228,5 +231,65 @@ if {[llength $candidates]} {
                 [format %.1f [expr {1e6 * [dict get $row lsb]}]] [format %.2f [expr {$filtered / [dict get $row lsb]}]] \
                 [format %.3f [dict get $row step]]]
         }
+    }
+}
+
+# Set the chosen loop with the split Cs
+set chosen {-topology ciff -quantizer 3 -M 350 -vref 0.85 -span 0.68 -a1 1.0 -a2 0.25 -reset 1.3 -center 1.8}
+
+# Show the chosen loop at the edges of the offset budget and with mismatched capacitors
+if {"chosen" in $tables} {
+    study::header "Chosen loop (CIFF, 3-level, a1 = 1, a2 = c1 = 0.25, vrefp - vrefn = 0.85 V, centre 1.8 V, M = 350)" \
+        {{Dead band, upper} {Dead band, lower} Csa/Ci Csb/Ci Swap {Lowest vout (V)} {Highest vout (V)} {1.3 to 2.3 V} {1.35 to 2.25 V} {Second integrator (V)} {Levels over span} {Worst error (LSB)} {Levels after fit} {Worst error after fit (LSB)}}
+    foreach setting {
+        {-deadband 0.5}
+        {-deadband 0.55}
+        {-deadband 0.7}
+        {-deadband 0.85}
+        {-deadband_upper 0.55 -deadband_lower 0.85}
+        {-deadband_upper 0.85 -deadband_lower 0.55}
+        {-deadband 0.7 -a1a 0.50025 -a1b 0.49975 -swap 1}
+        {-deadband 0.7 -a1a 0.50025 -a1b 0.49975 -swap 0}
+        {-deadband 0.7 -a1a 0.50125 -a1b 0.49875 -swap 1}
+        {-deadband 0.7 -a1a 0.50125 -a1b 0.49875 -swap 0}
+        {-deadband 0.7 -a1a 0.51 -a1b 0.51}
+        {-deadband 0.7 -a1a 0.49 -a1b 0.49}
+    } {
+        set row [study::run {*}$chosen {*}$setting]
+        study::line [list \
+            [format %.2f [dict get $row deadband_upper]] [format %.2f [dict get $row deadband_lower]] \
+            [format %.5f [dict get $row a1a]] [format %.5f [dict get $row a1b]] \
+            [expr {[dict get $row swap] ? "on" : "off"}] \
+            [format %.4f [lindex [dict get $row range1] 0]] [format %.4f [lindex [dict get $row range1] 1]] \
+            [study::past $row 1.3 2.3] [study::past $row 1.35 2.25] [study::second $row] \
+            [format %.0f [dict get $row levels_span_raw]] [format %.3f [dict get $row worst_lsb_raw]] \
+            [format %.0f [dict get $row levels_span_fit]] [format %.3f [dict get $row worst_lsb_fit]]]
+    }
+}
+
+# Find where the chosen loop leaves the window
+#
+# Each search halves a bracket of dead bands, one inside and one outside
+# 1.3 V to 2.3 V, down to 1e-5.
+if {"edges" in $tables} {
+    study::header "Dead band at which the chosen loop leaves 1.3 V to 2.3 V (both thresholds moved together)" \
+        {Edge {Dead band inside} {Dead band outside} {Past the window at the outside value (mV)}}
+    foreach {label inside outside} {lower 0.55 0.3 upper 0.85 1.2} {
+        set excess [::pausize::loopmodel::overshoot [study::run {*}$chosen -deadband $outside] 1.3 2.3]
+        if {$excess == 0 || [::pausize::loopmodel::overshoot [study::run {*}$chosen -deadband $inside] 1.3 2.3] > 0} {
+            puts stderr "loop_study: dead bands $inside and $outside do not bracket the $label edge"
+            exit 1
+        }
+        while {abs($outside - $inside) > 1e-5} {
+            set middle [expr {($inside + $outside) / 2.0}]
+            set over [::pausize::loopmodel::overshoot [study::run {*}$chosen -deadband $middle] 1.3 2.3]
+            if {$over > 0} {
+                set outside $middle
+                set excess $over
+            } else {
+                set inside $middle
+            }
+        }
+        study::line [list $label [format %.6f $inside] [format %.6f $outside] [format %.4g [expr {1000.0 * $excess}]]]
     }
 }

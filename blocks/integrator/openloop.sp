@@ -4,17 +4,20 @@
 *
 * The source is a long PMOS because its drain sits about 1.2 V below the
 * reference diode's. At L = 2 um it delivered 5 % too much, at 8 um 1 %.
+* The reference diode stands for the chip's shared bias generator, so it
+* sits on a supply of its own.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vddref vddref 0 {vdd}
 Iref pref 0 2u
-Xsrcref pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 m=1
+Xsrcref pref pref vddref vddref sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 m=1
 Xsrc ibias pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 m=1
 
 * inputs and clock levels held static
 Vcm vcm 0 1.3 ac 1
 Vin vin 0 1.8
-Vrefp vrefp 0 2.3
-Vrefn vrefn 0 1.3
+Vrefp vrefp 0 1.725
+Vrefn vrefn 0 0.875
 Vphi1 phi1 0 {vdd}
 Vphi1n phi1_n 0 0
 Vphi1d phi1d 0 {vdd}
@@ -24,11 +27,12 @@ Vphi2n phi2_n 0 {vdd}
 Vphi2d phi2d 0 0
 Vphi2dn phi2d_n 0 {vdd}
 Vphi2b phi2b 0 0
-Vdac dac 0 0
+Vdaca daca 0 {vdd}
+Vdacb dacb 0 0
 Vrst rst 0 0
 Vpd pd 0 0
 
-xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b dac rst pd vout integrator
+xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst pd vout integrator
 Cnext vout 0 0.25p
 
 * DC-only loop that holds the output at the target level

@@ -1,4 +1,4 @@
-# Leaf cells of the integrator
+# Leaf cells
 
 namespace eval ::leaf {}
 
@@ -84,23 +84,24 @@ proc ::leaf::tap {type} {
     }
 }
 
-# Draw the 7 x 7 um MiM unit with its two pins below the plate
+# Draw a square MiM unit of one side in um with its two pins below the plate
 #
-# The bottom plate lands on a via2 at x = 1.5 and the top plate leaves on a
-# met4 tab at x = 5.5, both below the capacitor edge.
-proc ::leaf::capunit {} {
+# The bottom plate lands on a via2 1.5 um from the left edge and the top plate
+# leaves on a met4 tab 1.5 um from the right edge, both below the capacitor.
+proc ::leaf::capunit {side} {
+    set right [expr {$side - 1.5}]
     load cap_unit -silent
-    rect metal3 -0.2 -1.2 7.2 7.2
-    rect mimcap 0 0 7 7
-    rect mimcc 0.4 0.4 6.6 6.6
-    rect metal4 0.2 0.2 6.8 6.8
-    rect metal4 5.3 -1.6 5.7 0.2
+    rect metal3 -0.2 -1.2 [expr {$side + 0.2}] [expr {$side + 0.2}]
+    rect mimcap 0 0 $side $side
+    rect mimcc 0.4 0.4 [expr {$side - 0.4}] [expr {$side - 0.4}]
+    rect metal4 0.2 0.2 [expr {$side - 0.2}] [expr {$side - 0.2}]
+    rect metal4 [expr {$right - 0.2}] -1.6 [expr {$right + 0.2}] 0.2
     rect metal2 1.35 -1.08 1.65 -0.66
     rect via2 1.36 -1.02 1.64 -0.74
     save cap_unit
 }
 
-# Draw every leaf cell
+# Draw every unit finger, the dummy and the tap units
 proc ::leaf::all {} {
     foreach unit [::pausize::devices::names] {
         finger $unit
@@ -108,5 +109,4 @@ proc ::leaf::all {} {
     finger n1 1
     tap p
     tap n
-    capunit
 }

@@ -1,0 +1,4 @@
+* garbled width of one unit of Csb
+X1 ct cba sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=5
+X2 ct cbb sky130_fd_pr__cap_mim_m3_1 l=7 w=seven m=5
+X3 vsum vout sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=10

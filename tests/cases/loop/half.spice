@@ -1,0 +1,6 @@
+* halves of five units each, Ci of twenty
+X1 ct cba sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=5
+X2 ct cbb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=5
+X3 vsum vout sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=10
+X4 vsum vout sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+X5 vss vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7

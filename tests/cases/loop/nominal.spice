@@ -1,0 +1,7 @@
+* split sampling capacitor, halves of five units and Ci of ten
+.subckt integrator vdd vss
+X1 ct cba sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=5
+X2 ct cbb sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=5
+X3 vsum vout sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=10
+X4 vss vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7 m=4
+.ends

@@ -1,3 +1,0 @@
-* garbled width
-X1 ct cb sky130_fd_pr__cap_mim_m3_1 l=7 w=seven
-X2 vsum vout sky130_fd_pr__cap_mim_m3_1 l=7 w=7

@@ -37,7 +37,7 @@ under `build/`:
 | Output | Contents |
 |---|---|
 | `build/tables/<corner>/<unit>.tbl` | gm/ID table of one unit finger at one corner |
-| `build/integrator/record.dict`, `record.txt` | design record: fingers of every device and its predicted ID, gm, gds and VGS at each corner |
+| `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, and each biased device's predicted ID, gm, gds and VGS at each corner |
 | `build/integrator/integrator.spice` | schematic netlist |
 | `build/gds/integrator.gds` | layout |
 
@@ -46,22 +46,65 @@ The locked limits are in `signoff/integrator.limits.toml` and `signoff/pixel.lim
 project's locked specification and must not be edited. `signoff/pending` lists every row that is not met yet, with
 its reason.
 
+## Source tree
+
+The code that every block shares lives in `lib/`: tables, corners, unit fingers and their leaf cells, sizing
+helpers, the design record, the netlist writer, the row tiler and the MiM reader. Each block has its own folder
+under `blocks/`, which holds its sizing (`size.tcl`), its floorplan (`tile.tcl`) and its benches. `pausize size
+NAME` finds a block by its folder, so adding a block touches no other block.
+
+| Folder | Contents |
+|---|---|
+| `lib/` | shared code |
+| `blocks/integrator/` | sizing, floorplan, benches and loop model of the first integrator |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | project tests, with their own inputs in `tests/cases/` |
+| `doc/` | design review and studies |
+
+## Integrator
+
+The sampling capacitor is split into two halves, Csa and Csb, with a common top plate. Both halves sample `vin`
+in phase 1. In phase 2 each half goes to `vrefp` while its select (`daca` or `dacb`) is high and to `vrefn` while it
+is low, so the two selects give the three DAC levels of the loop, with two codes for the middle level. Each
+reference switch is driven by a NAND and a NOR of `phi2d` and its select, so a half reaches a reference only in
+phase 2 and no code joins `vrefp` to `vrefn`. Change the selects only while `phi2d` is low.
+
+| Code (`daca`, `dacb`) | Csa to | Csb to | Level |
+|---|---|---|---|
+| 1, 1 | `vrefp` | `vrefp` | upper |
+| 1, 0 | `vrefp` | `vrefn` | middle |
+| 0, 1 | `vrefn` | `vrefp` | middle |
+| 0, 0 | `vrefn` | `vrefn` | lower |
+
+Every switch is a transmission gate sized so that its time constant with the capacitance it switches stays under
+1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
+switches' junctions.
+
+Opening the reset switch kicks the summing node by about 100 mV, and the OTA needs about 20 ns to recover. End
+`rst` at least 20 ns before `phi2` rises, as the `dac` bench does, so that the first phase 2 of a conversion starts
+from a settled reset level.
+
 ## Layout
 
-Each transistor is a whole number of unit fingers (`lib/devices.tcl`), drawn in Magic by `cells/leaf.tcl`, so the
+Each transistor is a whole number of unit fingers (`lib/devices.tcl`), drawn in Magic by `lib/leaf.tcl`, so the
 gm/ID table of a unit finger holds for every finger of the layout. The tiler (`lib/tile.tcl`) places the fingers in
-rows inside tap rings, with the input pair interleaved between dummies, and the MiM units in a checkerboard mirrored
-about its middle row, so that Cs and Ci share one centroid, inside a ring of dummy units. Each row brings its pins up on met2 to horizontal met3 tracks in the channel above it,
-and met4 risers on the right join the tracks of each net and carry the port labels.
+rows inside tap rings, with the input pair interleaved between dummies. Each row brings its pins up on met2 to
+horizontal met3 tracks in the channel above it, and met4 risers join the tracks of each net and carry the port
+labels.
+
+The integrator's MiM units (`blocks/integrator/tile.tcl`) form an array four units wide inside a ring of dummy
+units. Ci takes the even squares of a checkerboard, and the odd squares pair up about the centre of the array and
+go to Csa and Csb in turn, so that Csa, Csb and Ci share one centroid.
 
 ## Benches
 
-The benches are ngspice decks under `benches/`, run by the sign-off on the extracted netlist.
+The benches are run by the sign-off on the extracted netlist.
 
 | Bench | Figures |
 |---|---|
-| `openloop` | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
-| `loop` | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V in a behavioural model of the planned second-order loop, with Cs/Ci read from the extracted netlist (`tools/loop_window.tcl`) |
+| `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
+| `dac` (`blocks/integrator/dac.tcl`) | `step_err_mv`, the worst error of the output step of the four DAC codes, each from reset, against Cs/Ci (vin - vref), with Csa, Csb and Ci read from the extracted netlist |
+| `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
 To run one bench while you design, use for example
 `signoff sim signoff/integrator.toml openloop --corner tt --samples 0`.
@@ -71,5 +114,5 @@ To run one bench while you design, use for example
 | Document | Contents |
 |---|---|
 | `doc/design_review.rst` | every review finding, its fix and the test or run that covers it |
-| `doc/loop_range.md` | the behavioural study of the first integrator's range in the incremental loop |
+| `doc/loop_range.md` | the incremental loop and the first integrator's range in it |
 | `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |
