@@ -11,6 +11,17 @@ namespace eval ::pausize::mim {
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
+# Read the lines of a netlist
+proc ::pausize::mim::lines {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no netlist at '$path'"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return [split $text \n]
+}
+
 # Read every MiM capacitor of a netlist as {top bottom area capacitance}
 #
 # The area is in um2 and the nominal capacitance in fF. A line that names the
@@ -20,15 +31,8 @@ proc ::pausize::mim::read {path} {
     variable model
     variable density
     variable grow
-    if {![file readable $path]} {
-        error "no netlist at '$path'"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
     set result {}
-    foreach line [split $text \n] {
+    foreach line [lines $path] {
         if {![regexp -nocase "^x\\S*\\s+(\\S+)\\s+(\\S+)\\s+$model\\s+(.*)\$" $line -> top bottom rest]} {
             if {[string match -nocase "x*$model*" [string trim $line]]} {
                 error "unreadable capacitor line: $line"
@@ -68,15 +72,8 @@ proc ::pausize::mim::number {text} {
 
 # Read every plain capacitor of a netlist as {a b capacitance}, in fF
 proc ::pausize::mim::wiring {path} {
-    if {![file readable $path]} {
-        error "no netlist at '$path'"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
     set result {}
-    foreach line [split $text \n] {
+    foreach line [lines $path] {
         if {![regexp -nocase {^c\S*\s} $line]} continue
         if {![regexp {^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]
                 || [catch {number $value} farads]} {

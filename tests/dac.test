@@ -201,7 +201,7 @@ proc near {values checks tolerance} {
     expr {[llength $misses] ? [join $misses {; }] : "ok"}
 }
 
-# Work out (Cs/Ci)(vin - vref) by hand, in mV
+# Work out (Cs/Ci)(vin - vref) in closed form, in mV
 proc hand {ratio code} {
     variable vrefp
     variable vrefn
