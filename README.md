@@ -80,7 +80,8 @@ Every switch is a transmission gate sized so that its time constant with the cap
 1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
 switches' junctions.
 
-Opening the reset switch kicks the summing node by about 100 mV, and the OTA needs about 20 ns to recover. End
+Opening the reset switch kicks the summing node by about 100 mV, and the OTA needs about 20 ns to recover (a probe
+of the `dac` bench at ff/85 C on the extracted layout of this release, with `v(xdut.vsum)` written out). End
 `rst` at least 20 ns before `phi2` rises, as the `dac` bench does, so that the first phase 2 of a conversion starts
 from a settled reset level.
 
