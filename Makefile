@@ -5,10 +5,10 @@ SIGNOFF := signoff
 STAMP = @date +%s > build/.step_start
 ELAPSED = @echo "time: $(1) $$(( $$(date +%s) - $$(cat build/.step_start) )) s"
 
-TABLE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator.limits.toml
-SIZE_SOURCES := $(TABLE_SOURCES) lib/size.tcl lib/record.tcl bin/pausize blocks/integrator/size.tcl
+SIZE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator.limits.toml \
+	lib/size.tcl lib/record.tcl bin/pausize blocks/integrator/size.tcl
 
-.PHONY: all tables size netlist tile test check signoff clean
+.PHONY: all tables size netlist tile test check signoff bench clean FORCE
 
 all: build/gds/integrator.gds build/integrator/integrator.spice
 
@@ -17,11 +17,12 @@ size: build/integrator/record.dict
 netlist: build/integrator/integrator.spice
 tile: build/gds/integrator.gds
 
-build/tables/done: $(TABLE_SOURCES)
+# The table step checks every table against its unit, corner, grid and model
+# library and rebuilds only the corners it refuses. It touches done only then.
+build/tables/done: FORCE
 	@mkdir -p build
 	$(STAMP)
 	$(PAUSIZE) table
-	@touch $@
 	$(call ELAPSED,table)
 
 build/integrator/record.dict: build/tables/done $(SIZE_SOURCES)
@@ -51,6 +52,9 @@ signoff:
 	$(STAMP)
 	$(SIGNOFF) run signoff/integrator.toml
 	$(call ELAPSED,signoff integrator)
+
+bench: build/tables/done
+	tclsh bench/tables.tcl
 
 clean:
 	rm -rf build

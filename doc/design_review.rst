@@ -230,6 +230,52 @@ Findings of the loop change review
      - The modulator release adds a bench of an overrange conversion followed by a normal one.
      - Not built yet (``unbuilt:modulator``).
 
+Findings of the table change
+----------------------------
+
+The compact tables replaced the text tables of the first landing. The change was reviewed for what a table can
+silently get wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A table built for another unit finger, grid, corner or model library is read as if it were current, and the
+       sizing gives wrong figures with no error.
+     - serious
+     - The header names the finger's model and geometry, the corner's process and temperature, the model library,
+       the grid and what ID is. The reader compares them with the present definitions and refuses a mismatch, and
+       ``make`` sweeps such a corner again.
+     - ``tests/table.test`` 8.1 to 8.11, each tolerance with a case just inside and one just past it.
+   * - T2
+     - A binary table that is cut short, garbled on disk or written in the other byte order gives numbers that look
+       plausible.
+     - serious
+     - The header gives the data's length and CRC-32, and the data begins with a float32 1.0 as a byte-order mark.
+     - ``tests/table.test`` 7.2 to 7.9.
+   * - T3
+     - The coarser VGS step (20 mV against 10 mV) raises the interpolation error of ID below threshold, where ID is
+       exponential.
+     - moderate
+     - ID, gm, gds and gmb are interpolated along VGS in their logarithm.
+     - ``tests/table.test`` 9.2, which holds every figure at five fixed points in each of the 21 tables to the text
+       tables' error against ngspice plus a small slack. 9.4 shows that a table of the wrong corner fails it.
+   * - T4
+     - Halfway between two VSB rows in weak inversion, VTH is off by up to 1.8 mV because it bends with VSB, so ID is
+       off by up to 6.9 % and gmb by up to 11 % at ss/-40 C. The text tables had the same error.
+     - moderate
+     - None in this change, because the VSB grid is the one of the first landing. A finer VSB step below 1 V, or a
+       quadratic fit of VTH across three VSB rows, would cut it. The ``trust`` bench will measure what it does to the
+       integrator's devices.
+     - ``tests/table.test`` 9.2 prints the worst error of each quantity. The ``trust`` bench is later work (pending
+       rows ``integrator:spec:gm_match`` and ``integrator:spec:id_match``).
+
 Predicted and measured unity-gain frequency
 -------------------------------------------
 

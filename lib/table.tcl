@@ -1,20 +1,33 @@
 # gm/ID tables
 
 namespace eval ::pausize::table {
-    # Sweep segments as {start stop step} in volts. VGS is fine up to 2.2 V
-    # because linear interpolation of an exponential ID across a coarser step
-    # is off by several percent in moderate inversion.
+    # Sweep segments as {start stop step} in volts. ID, gm, gds and gmb are
+    # interpolated in their logarithm along VGS, which holds the error of the
+    # 20 mV step under 1 % in moderate inversion. VDS is fine below 1 V, where
+    # the knee bends gds, and coarse above it.
     variable segments [dict create \
-        vgs {{0 2.2 0.01} {2.25 3.3 0.05}} \
-        vds {{0 0.3 0.025} {0.35 3.3 0.05}} \
+        vgs {{0 2.2 0.02} {2.25 3.3 0.05}} \
+        vds {{0 0.3 0.025} {0.35 1.0 0.05} {1.1 3.3 0.1}} \
         vsb {{0 2.0 0.25}} \
     ]
     variable quantities {id gm gds gmb cgg vdsat vth}
+    variable logarithmic {id gm gds gmb}
     variable probes {gm gds gmbs cgg vdsat vth}
     variable columns {vgs vds vsb id gm gds gmb cgg vdsat vth}
-    variable header_keys {unit model type w l ad as pd ps corner process temp magnitudes}
+    variable current {drain terminal}
+    variable encoding float32-le
+    variable forms [dict create binary {# pausize gm/ID table, binary form 1} \
+        text {# pausize gm/ID table, text form 1}]
+    variable header_keys {unit model type w l ad as pd ps corner process temp library
+        current magnitudes vgs vds vsb columns points}
+    variable binary_keys {encoding bytes crc32}
+
+    # Tolerances of the header check and of the grid points in a sweep
+    variable geometry_tolerance 1e-6
     variable tolerance 1e-9
+
     variable directory ""
+    variable form binary
     variable cache [dict create]
 }
 
@@ -30,6 +43,15 @@ proc ::pausize::table::axis {name} {
         }
     }
     return $values
+}
+
+# Return the model library of the kit
+proc ::pausize::table::library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file normalize [file join $::env(PDK_ROOT) sky130A libs.tech combined \
+        sky130.lib.spice]]
 }
 
 # Name the inner BSIM4 instance of a unit for @-probes
@@ -131,10 +153,7 @@ proc ::pausize::table::deck {corner library} {
 proc ::pausize::table::build {root corner_names} {
     variable runs_state
 
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set library [library]
     if {![file readable $library]} {
         error "model library '$library' is missing"
     }
@@ -148,7 +167,7 @@ proc ::pausize::table::build {root corner_names} {
         set corner [::pausize::corners::get $name]
         set folder [file join $base $name]
         file mkdir $folder
-        foreach old [glob -nocomplain -directory $folder sweep_*.txt *.tbl *.tbl.part ngspice.log] {
+        foreach old [glob -nocomplain -directory $folder sweep_*.txt *.tbl *.txt *.part ngspice.log] {
             file delete $old
         }
         set channel [open [file join $folder table.sp] w]
@@ -207,7 +226,7 @@ proc ::pausize::table::build {root corner_names} {
     foreach name $corner_names {
         set started [clock milliseconds]
         set folder [file join $base $name]
-        convert $folder [::pausize::corners::get $name]
+        convert $folder [::pausize::corners::get $name] $library
         file delete {*}[glob -nocomplain -directory $folder sweep_*.txt]
         set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
         puts [format "table: %s tables written in %.1f s" $name $seconds]
@@ -313,12 +332,10 @@ proc ::pausize::table::read_sweep {path unit vsb vgs_values vds_values} {
 }
 
 # Write one table per unit from the sweeps of a corner
-proc ::pausize::table::convert {folder corner} {
+proc ::pausize::table::convert {folder corner library} {
     variable segments
+    variable quantities
 
-    set vgs_axis [axis vgs]
-    set vds_axis [axis vds]
-    set vsb_axis [axis vsb]
     foreach name {vgs vds} {
         set parts($name) {}
         foreach segment [dict get $segments $name] {
@@ -334,68 +351,172 @@ proc ::pausize::table::convert {folder corner} {
     }
 
     foreach unit [::pausize::devices::names] {
-        set part [file join $folder $unit.tbl.part]
-        set channel [open $part w]
-        puts -nonewline $channel [header $unit $corner $vgs_axis $vds_axis $vsb_axis]
+        foreach quantity $quantities {
+            set column($quantity) {}
+        }
 
         # Join the VGS segments of each VDS row in run order
-        try {
-            set run 0
-            foreach vsb $vsb_axis {
-                foreach vds_values $parts(vds) {
-                    set pieces {}
-                    foreach vgs_values $parts(vgs) {
-                        set path [file join $folder sweep_${run}_$unit.txt]
-                        lappend pieces [read_sweep $path $unit $vsb $vgs_values $vds_values]
-                        incr run
-                    }
-                    for {set j 0} {$j < [llength $vds_values]} {incr j} {
-                        foreach piece $pieces {
-                            puts $channel [lindex $piece $j]
+        set run 0
+        foreach vsb [axis vsb] {
+            foreach vds_values $parts(vds) {
+                set pieces {}
+                foreach vgs_values $parts(vgs) {
+                    set path [file join $folder sweep_${run}_$unit.txt]
+                    lappend pieces [read_sweep $path $unit $vsb $vgs_values $vds_values]
+                    incr run
+                }
+                for {set j 0} {$j < [llength $vds_values]} {incr j} {
+                    foreach piece $pieces {
+                        foreach {x y z id gm gds gmb cgg vdsat vth} [lindex $piece $j] {
+                            foreach quantity $quantities {
+                                lappend column($quantity) [set $quantity]
+                            }
                         }
                     }
                 }
             }
-            puts $channel end
-        } on error {message options} {
-            close $channel
-            file delete $part
-            return -options $options $message
         }
-        close $channel
-        file rename -force $part [file join $folder $unit.tbl]
+
+        set header [fields $unit $corner $library]
+        set columns [dict create]
+        foreach quantity $quantities {
+            dict set columns $quantity $column($quantity)
+        }
+        write [file join $folder $unit.tbl] $header $columns
     }
 }
 
-# Format the header of one table
-proc ::pausize::table::header {unit corner vgs_axis vds_axis vsb_axis} {
+# Return the header fields that a table of one unit at one corner must hold
+proc ::pausize::table::fields {unit corner library} {
     variable columns
+    variable current
     set type [::pausize::devices::get $unit type]
     set geometry [::pausize::devices::geometry $unit]
 
-    set lines [list "# pausize gm/ID table, one unit finger"]
-    if {$type eq "p"} {
+    set header [dict create unit $unit model [::pausize::devices::get $unit model] \
+        type $type w [::pausize::devices::get $unit w] l [::pausize::devices::get $unit l]]
+    foreach key {ad as pd ps} {
+        dict set header $key [format %.6g [dict get $geometry $key]]
+    }
+    dict set header corner [dict get $corner name]
+    dict set header process [dict get $corner process]
+    dict set header temp [dict get $corner temp]
+    dict set header library $library
+    dict set header current $current
+    dict set header magnitudes [expr {$type eq "p" ? "yes" : "no"}]
+    foreach name {vgs vds vsb} {
+        dict set header $name [axis $name]
+    }
+    dict set header columns $columns
+    dict set header points [expr {[llength [axis vgs]] * [llength [axis vds]]
+        * [llength [axis vsb]]}]
+    return $header
+}
+
+# Format the header lines of one table
+proc ::pausize::table::header_text {form header} {
+    variable forms
+    variable header_keys
+    variable binary_keys
+
+    set lines [list [dict get $forms $form]]
+    if {[dict get $header magnitudes] eq "yes"} {
         lappend lines "# p finger: vgs vds vsb are VSG, VSD and VBS, and id is the\
             source-to-drain current, all stored as positive magnitudes"
     }
-    lappend lines "unit $unit"
-    lappend lines "model [::pausize::devices::get $unit model]"
-    lappend lines "type $type"
-    lappend lines "w [::pausize::devices::get $unit w]"
-    lappend lines "l [::pausize::devices::get $unit l]"
-    foreach key {ad as pd ps} {
-        lappend lines [format "%s %.6g" $key [dict get $geometry $key]]
-    }
-    lappend lines "corner [dict get $corner name]"
-    lappend lines "process [dict get $corner process]"
-    lappend lines "temp [dict get $corner temp]"
-    lappend lines "magnitudes [expr {$type eq "p" ? "yes" : "no"}]"
-    lappend lines "vgs $vgs_axis" "vds $vds_axis" "vsb $vsb_axis"
-    lappend lines "columns $columns"
-    lappend lines "points [expr {[llength $vgs_axis] * [llength $vds_axis] * [llength $vsb_axis]}]"
+    lappend lines "# id is the current into the drain terminal, which at high VDS and\
+        temperature holds a few percent of impact-ionisation current"
     lappend lines "# Units: V for vgs vds vsb vdsat vth, A for id, S for gm gds gmb, F for cgg"
-    lappend lines "data"
+    set keys $header_keys
+    if {$form eq "binary"} {
+        lappend lines "# Data: a float32 1.0 byte-order mark, then one block of\
+            float32 values per column after vsb, VGS fastest, then VDS, then VSB"
+        lappend keys {*}$binary_keys
+    }
+    foreach key $keys {
+        lappend lines "$key [dict get $header $key]"
+    }
+    lappend lines data
     return "[join $lines \n]\n"
+}
+
+# Write a table in the binary form
+#
+# The file is written under a temporary name and renamed, so a run that stops
+# halfway leaves no table that looks whole.
+proc ::pausize::table::write {path header columns} {
+    variable quantities
+    variable encoding
+
+    set points [dict get $header points]
+    set data [binary format r 1.0]
+    foreach quantity $quantities {
+        set values [dict get $columns $quantity]
+        if {[llength $values] != $points} {
+            error "table '$path': column $quantity has [llength $values] values,\
+                expected $points"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value
+                    || abs($value) > 1e30} {
+                error "table '$path': column $quantity holds '$value', not a finite number"
+            }
+        }
+        append data [binary format r* $values]
+    }
+    dict set header encoding $encoding
+    dict set header bytes [string length $data]
+    dict set header crc32 [format %08x [zlib crc32 $data]]
+
+    set part $path.part
+    set channel [open $part w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [header_text binary $header]
+    puts -nonewline $channel $data
+    close $channel
+    file rename -force $part $path
+}
+
+# Write a loaded table in the text form
+#
+# Values are printed with 17 digits, so that the text form reads back to the
+# very doubles that the binary form gives.
+proc ::pausize::table::export {path table} {
+    variable quantities
+
+    set header [dict get $table header]
+    lassign [dict get $table scan] letter
+    foreach quantity $quantities {
+        binary scan [dict get $table data $quantity] $letter* values($quantity)
+    }
+    set lines {}
+    set index 0
+    foreach vsb [dict get $table vsb] {
+        foreach vds [dict get $table vds] {
+            foreach vgs [dict get $table vgs] {
+                set row [list $vgs $vds $vsb]
+                foreach quantity $quantities {
+                    lappend row [format %.17g [lindex $values($quantity) $index]]
+                }
+                lappend lines [join $row " "]
+                incr index
+            }
+        }
+    }
+
+    set channel [open $path.part w]
+    puts -nonewline $channel [header_text text $header]
+    puts $channel [join $lines \n]
+    puts $channel end
+    close $channel
+    file rename -force $path.part $path
+}
+
+# Return one stored value of a loaded table by its point index
+proc ::pausize::table::value {table quantity index} {
+    lassign [dict get $table scan] letter size
+    binary scan [dict get $table data $quantity] @[expr {$index * $size}]$letter value
+    return $value
 }
 
 # Check that an axis is numeric and rising
@@ -415,24 +536,14 @@ proc ::pausize::table::check_axis {path name values} {
     }
 }
 
-# Read and check one table file
-proc ::pausize::table::read {path} {
-    variable columns
+# Parse the header lines of a table up to its data line
+#
+# The result is {header number}, where number counts the lines read.
+proc ::pausize::table::parse_header {path lines} {
     variable header_keys
-    variable quantities
-    variable tolerance
 
-    if {![file readable $path]} {
-        error "table '$path' is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    set lines [split $text \n]
-
-    # Parse the header up to the data line
     set header [dict create]
-    set number 0
+    set number 1
     set count [llength $lines]
     while {1} {
         if {$number >= $count} {
@@ -446,7 +557,7 @@ proc ::pausize::table::read {path} {
         if {$line eq "data"} {
             break
         }
-        if {![regexp {^([a-z]+)\s+(.+)$} $line -> key value]} {
+        if {![regexp {^([a-z0-9]+)\s+(.+)$} $line -> key value]} {
             error "table '$path' line $number: cannot parse '$line'"
         }
         if {[dict exists $header $key]} {
@@ -454,25 +565,155 @@ proc ::pausize::table::read {path} {
         }
         dict set header $key $value
     }
-    foreach key [concat $header_keys {vgs vds vsb columns points}] {
+    foreach key $header_keys {
         if {![dict exists $header $key]} {
             error "table '$path' has no '$key' in its header"
         }
     }
+    return [list $header $number]
+}
+
+# Check the grid of a parsed header and return its point count
+proc ::pausize::table::check_grid {path header} {
+    variable columns
     if {[dict get $header columns] ne $columns} {
         error "table '$path' has columns '[dict get $header columns]', expected '$columns'"
     }
+    set points 1
     foreach name {vgs vds vsb} {
         check_axis $path $name [dict get $header $name]
+        set points [expr {$points * [llength [dict get $header $name]]}]
     }
-    set vgs_axis [dict get $header vgs]
-    set vds_axis [dict get $header vds]
-    set vsb_axis [dict get $header vsb]
-    set points [expr {[llength $vgs_axis] * [llength $vds_axis] * [llength $vsb_axis]}]
     if {![string is integer -strict [dict get $header points]]
             || [dict get $header points] != $points} {
         error "table '$path' declares [dict get $header points] points, its grid has $points"
     }
+    return $points
+}
+
+# Read and check one table file in either form
+proc ::pausize::table::read {path} {
+    variable forms
+
+    if {![file readable $path]} {
+        error "table '$path' is missing or unreadable"
+    }
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    try {
+        gets $channel first
+        if {$first eq [dict get $forms binary]} {
+            set table [read_binary $path $channel]
+        } elseif {$first eq [dict get $forms text]} {
+            set table [read_text $path "$first\n[::read $channel]"]
+        } else {
+            error "table '$path' is not a pausize gm/ID table (its first line is\
+                '[string range $first 0 60]')"
+        }
+    } finally {
+        close $channel
+    }
+
+    # Keep the threshold of every VDS and VSB node at VGS 0
+    set ngs [llength [dict get $table vgs]]
+    set nodes [expr {[llength [dict get $table vds]] * [llength [dict get $table vsb]]}]
+    set thresholds {}
+    for {set node 0} {$node < $nodes} {incr node} {
+        lappend thresholds [value $table vth [expr {$node * $ngs}]]
+    }
+    dict set table thresholds $thresholds
+    return $table
+}
+
+# Read the binary form from a channel past its first line
+#
+# The header is read line by line and the data in one piece, so that the data
+# stays a byte array.
+proc ::pausize::table::read_binary {path channel} {
+    variable quantities
+    variable binary_keys
+    variable encoding
+
+    set lines [list {}]
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "table '$path' has no data line"
+        }
+        if {[regexp {[^\t\r -~]} $line]} {
+            error "table '$path' line [expr {[llength $lines] + 1}]: the header holds\
+                a byte that is not plain text"
+        }
+        lappend lines $line
+        if {$line eq "data"} {
+            break
+        }
+        if {[llength $lines] > 1000} {
+            error "table '$path' has no data line in its first 1000 lines"
+        }
+    }
+    set data [::read $channel]
+    lassign [parse_header $path $lines] header
+    foreach key $binary_keys {
+        if {![dict exists $header $key]} {
+            error "table '$path' has no '$key' in its header"
+        }
+    }
+    set points [check_grid $path $header]
+
+    # Check the encoding, the length, the byte-order mark and the checksum
+    if {[dict get $header encoding] ne $encoding} {
+        error "table '$path' is encoded as '[dict get $header encoding]',\
+            this reader takes $encoding"
+    }
+    set bytes [expr {4 + 4 * [llength $quantities] * $points}]
+    if {[dict get $header bytes] != $bytes} {
+        error "table '$path' declares [dict get $header bytes] bytes of data,\
+            its grid needs $bytes"
+    }
+    if {[string length $data] < $bytes} {
+        error "table '$path' is truncated ([string length $data] of $bytes bytes of data)"
+    }
+    if {[string length $data] > $bytes} {
+        error "table '$path' has [expr {[string length $data] - $bytes}] bytes\
+            after its data"
+    }
+    binary scan $data r mark
+    if {$mark != 1.0} {
+        binary scan $data R swapped
+        if {$swapped == 1.0} {
+            error "table '$path' holds big-endian data, this reader takes $encoding"
+        }
+        error "table '$path' starts its data with [format %.6g $mark], not the\
+            byte-order mark 1.0"
+    }
+    set crc [format %08x [zlib crc32 $data]]
+    if {$crc ne [dict get $header crc32]} {
+        error "table '$path' is garbled (checksum $crc, header says\
+            [dict get $header crc32])"
+    }
+
+    set table [dict create path $path header $header scan {r 4} \
+        vgs [dict get $header vgs] vds [dict get $header vds] vsb [dict get $header vsb]]
+    set offset 4
+    foreach quantity $quantities {
+        dict set table data $quantity [string range $data $offset [expr {$offset + 4 * $points - 1}]]
+        incr offset [expr {4 * $points}]
+    }
+    return $table
+}
+
+# Read the text form, which is written for reading and for the benchmark
+proc ::pausize::table::read_text {path content} {
+    variable columns
+    variable quantities
+    variable tolerance
+
+    set lines [split $content \n]
+    lassign [parse_header $path $lines] header number
+    set points [check_grid $path $header]
+    set vgs_axis [dict get $header vgs]
+    set vds_axis [dict get $header vds]
+    set vsb_axis [dict get $header vsb]
 
     # Check the end marker before reading rows so a cut file fails early
     set last [expr {$number + $points}]
@@ -523,44 +764,34 @@ proc ::pausize::table::read {path} {
                 incr k
             }
         }
-        lappend values(id) $id
-        lappend values(gm) $gm
-        lappend values(gds) $gds
-        lappend values(gmb) $gmb
-        lappend values(cgg) $cgg
-        lappend values(vdsat) $vdsat
-        lappend values(vth) $vth
+        foreach quantity $quantities {
+            lappend values($quantity) [set $quantity]
+        }
     }
 
     # Pack each quantity as doubles
-    set table [dict create path $path header $header \
+    set table [dict create path $path header $header scan {q 8} \
         vgs $vgs_axis vds $vds_axis vsb $vsb_axis]
     foreach quantity $quantities {
-        if {[catch {binary format d* $values($quantity)} blob]} {
+        if {[catch {binary format q* $values($quantity)} blob]} {
             error "table '$path': column $quantity is garbled ($blob)"
         }
         dict set table data $quantity $blob
     }
-
-    # Keep the threshold of every VDS and VSB node at VGS 0
-    set thresholds {}
-    set blob [dict get $table data vth]
-    for {set node 0} {$node < $nds * [llength $vsb_axis]} {incr node} {
-        binary scan $blob @[expr {$node * $ngs * 8}]d threshold
-        lappend thresholds $threshold
-    }
-    dict set table thresholds $thresholds
     return $table
 }
 
-# Set or return the folder that lookups load from
+# Set or return the folder and form that lookups load from
 proc ::pausize::table::dir {args} {
     variable directory
-    if {[llength $args] > 1} {
-        error "usage: ::pausize::table::dir ?folder?"
+    variable form
+    if {[llength $args] > 2 || ([llength $args] == 2
+            && [lindex $args 1] ni {binary text})} {
+        error "usage: ::pausize::table::dir ?folder? ?binary|text?"
     }
-    if {[llength $args] == 1} {
+    if {[llength $args] >= 1} {
         set directory [lindex $args 0]
+        set form [expr {[llength $args] == 2 ? [lindex $args 1] : "binary"}]
     }
     return $directory
 }
@@ -571,8 +802,62 @@ proc ::pausize::table::forget {} {
     set cache [dict create]
 }
 
+# Return the file of one table in a folder
+proc ::pausize::table::file_of {folder corner unit form} {
+    return [file join $folder $corner $unit.[expr {$form eq "text" ? "txt" : "tbl"}]]
+}
+
+# Compare a table header with the fields its unit and corner need now
+#
+# Only units and corners that pausize knows are compared, so that the small
+# tables of the tests load. The result is empty or the first mismatch.
+proc ::pausize::table::mismatch {header corner unit} {
+    variable geometry_tolerance
+    variable tolerance
+    variable header_keys
+
+    if {![namespace exists ::pausize::devices] || $unit ni [::pausize::devices::names]
+            || ![namespace exists ::pausize::corners]
+            || ![::pausize::corners::exists $corner]} {
+        return ""
+    }
+    set wanted [fields $unit [::pausize::corners::get $corner] [library]]
+    foreach key {w l ad as pd ps} {
+        set stored [dict get $header $key]
+        set current [dict get $wanted $key]
+        if {![string is double -strict $stored]
+                || abs($stored - $current) > $geometry_tolerance * abs($current)} {
+            return "was built with $key $stored, the unit finger now has $key $current"
+        }
+    }
+    foreach name {vgs vds vsb} {
+        set stored [dict get $header $name]
+        set current [dict get $wanted $name]
+        if {[llength $stored] != [llength $current]} {
+            return "has [llength $stored] $name points, the grid now has [llength $current]"
+        }
+        foreach a $stored b $current {
+            if {abs($a - $b) > $tolerance} {
+                return "has $name point $a where the grid now has $b"
+            }
+        }
+    }
+    if {[dict get $header temp] != [dict get $wanted temp]} {
+        return "was built at [dict get $header temp] C, corner '$corner' is now at\
+            [dict get $wanted temp] C"
+    }
+    foreach key $header_keys {
+        if {$key ni {w l ad as pd ps vgs vds vsb temp points}
+                && [dict get $header $key] ne [dict get $wanted $key]} {
+            return "has $key '[dict get $header $key]', it must now be\
+                '[dict get $wanted $key]'"
+        }
+    }
+    return ""
+}
+
 # Load and check the table of one unit at one corner
-proc ::pausize::table::load {folder corner unit} {
+proc ::pausize::table::load {folder corner unit {form binary}} {
     variable cache
 
     # Reject a corner that the loaded corner file does not name
@@ -580,7 +865,7 @@ proc ::pausize::table::load {folder corner unit} {
         ::pausize::corners::get $corner
     }
 
-    set path [file join $folder $corner $unit.tbl]
+    set path [file_of $folder $corner $unit $form]
     if {![file exists $path]} {
         error "no table for unit '$unit' at corner '$corner': '$path' is missing\
             (run 'pausize table' first)"
@@ -594,36 +879,9 @@ proc ::pausize::table::load {folder corner unit} {
             error "table '$path' is for $key '[dict get $header $key]', not '$wanted'"
         }
     }
-
-    # Check the table against the current unit finger
-    if {[namespace exists ::pausize::devices] && $unit in [::pausize::devices::names]} {
-        set now [::pausize::devices::geometry $unit]
-        dict set now w [::pausize::devices::get $unit w]
-        dict set now l [::pausize::devices::get $unit l]
-        foreach key {w l ad as pd ps} {
-            set stored [dict get $header $key]
-            set current [dict get $now $key]
-            if {abs($stored - $current) > 1e-6 * abs($current)} {
-                error "table '$path' was built with $key $stored, the unit\
-                    finger now has $key $current (run 'pausize table' again)"
-            }
-        }
-        if {[dict get $header model] ne [::pausize::devices::get $unit model]} {
-            error "table '$path' was built for model [dict get $header model]\
-                (run 'pausize table' again)"
-        }
-    }
-
-    # Check the table against the corner definition
-    if {[namespace exists ::pausize::corners] && [::pausize::corners::exists $corner]} {
-        set definition [::pausize::corners::get $corner]
-        if {[dict get $header process] ne [dict get $definition process]
-                || [dict get $header temp] != [dict get $definition temp]} {
-            error "table '$path' was built at [dict get $header process]\
-                [dict get $header temp] C, corner '$corner' is now\
-                [dict get $definition process] [dict get $definition temp] C\
-                (run 'pausize table' again)"
-        }
+    set reason [mismatch $header $corner $unit]
+    if {$reason ne ""} {
+        error "table '$path' $reason (run 'pausize table' again)"
     }
 
     dict set cache [list $corner $unit] $table
@@ -634,15 +892,31 @@ proc ::pausize::table::load {folder corner unit} {
 proc ::pausize::table::fetch {corner unit} {
     variable cache
     variable directory
+    variable form
     set key [list $corner $unit]
     if {![dict exists $cache $key]} {
         if {$directory eq ""} {
             error "no table for unit '$unit' at corner '$corner' is loaded\
                 and no table folder is set"
         }
-        load $directory $corner $unit
+        load $directory $corner $unit $form
     }
     return [dict get $cache $key]
+}
+
+# List the corners whose tables are missing or refused, each with its reason
+proc ::pausize::table::stale {folder corner_names} {
+    set result [dict create]
+    foreach corner $corner_names {
+        foreach unit [::pausize::devices::names] {
+            if {[catch {load $folder $corner $unit} message]} {
+                dict set result $corner $message
+                break
+            }
+        }
+    }
+    forget
+    return $result
 }
 
 # Find the grid cell and fraction of one coordinate
@@ -704,7 +978,8 @@ proc ::pausize::table::nodes {table vds vsb} {
 
 # Find the VGS cell of each row for one query VGS
 #
-# A shifted VGS beyond either end of the axis is extrapolated from the end cell.
+# A shifted VGS beyond either end of the axis is extrapolated from the end
+# cell. Each cell is {point weight fraction}, point indexing its lower value.
 proc ::pausize::table::cells {table nodes vgs} {
     set axis [dict get $table vgs]
     set last [expr {[llength $axis] - 2}]
@@ -715,20 +990,35 @@ proc ::pausize::table::cells {table nodes vgs} {
         set i [expr {max(0, min([lsearch -real -sorted -bisect $axis $x], $last))}]
         set x0 [lindex $axis $i]
         set fraction [expr {($x - $x0) / double([lindex $axis $i+1] - $x0)}]
-        lappend cells [list [expr {($base + $i) * 8}] $weight $fraction]
+        lappend cells [list [expr {$base + $i}] $weight $fraction]
     }
     return $cells
 }
 
+# Interpolate between two stored values along VGS
+#
+# A current or conductance that is positive at both ends is interpolated in
+# its logarithm, because it grows exponentially below threshold. Anything
+# else is interpolated linearly.
+proc ::pausize::table::between {logarithmic v0 v1 fraction} {
+    if {$logarithmic && $v0 > 0 && $v1 > 0} {
+        return [expr {$v0 * exp($fraction * log($v1 / $v0))}]
+    }
+    return [expr {$v0 + $fraction * ($v1 - $v0)}]
+}
+
 # Blend one quantity over the cells of a query
 proc ::pausize::table::blend {table quantity cells} {
+    variable logarithmic
     set blob [dict get $table data $quantity]
+    lassign [dict get $table scan] letter size
+    set log [expr {$quantity in $logarithmic}]
     set value 0.0
     foreach cell $cells {
-        lassign $cell offset weight fraction
-        binary scan $blob @${offset}d2 pair
+        lassign $cell point weight fraction
+        binary scan $blob @[expr {$point * $size}]${letter}2 pair
         lassign $pair v0 v1
-        set value [expr {$value + $weight * ($v0 + $fraction * ($v1 - $v0))}]
+        set value [expr {$value + $weight * [between $log $v0 $v1 $fraction]}]
     }
     return $value
 }
@@ -748,16 +1038,19 @@ proc ::pausize::table::at {corner unit vgs vds vsb} {
 
 # Interpolate one quantity at every VGS of the axis at a VDS and VSB
 proc ::pausize::table::slice {table quantity vds vsb} {
+    variable logarithmic
     set axis [dict get $table vgs]
     set ngs [llength $axis]
     set last [expr {$ngs - 2}]
     set blob [dict get $table data $quantity]
+    lassign [dict get $table scan] letter size
+    set log [expr {$quantity in $logarithmic}]
     set result [lrepeat $ngs 0.0]
 
     # Walk each shifted row along the axis, as cells does point by point
     foreach node [nodes $table $vds $vsb] {
         lassign $node base weight shift
-        binary scan $blob @[expr {$base * 8}]d$ngs row
+        binary scan $blob @[expr {$base * $size}]$letter$ngs row
         set i 0
         set index 0
         foreach vgs $axis {
@@ -766,9 +1059,8 @@ proc ::pausize::table::slice {table quantity vds vsb} {
                 incr i
             }
             set x0 [lindex $axis $i]
-            set v0 [lindex $row $i]
-            set value [expr {$v0 + ($x - $x0) / ([lindex $axis $i+1] - $x0)
-                * ([lindex $row $i+1] - $v0)}]
+            set value [between $log [lindex $row $i] [lindex $row $i+1] \
+                [expr {($x - $x0) / ([lindex $axis $i+1] - $x0)}]]
             lset result $index [expr {[lindex $result $index] + $weight * $value}]
             incr index
         }

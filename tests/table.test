@@ -29,13 +29,13 @@ proc small {folder unit} {
     variable cases
     forget
     dir ""
-    return [load [file join $cases $folder] tt $unit]
+    return [load [file join $cases $folder] tt $unit text]
 }
 
 # Interpolation on the small tables
 test table-1.1 {a lookup at every grid point returns the stored row} -body {
     small table_small k1
-    set channel [open [file join $cases table_small tt k1.tbl]]
+    set channel [open [file join $cases table_small tt k1.txt]]
     set text [::read $channel]
     close $channel
     set misses {}
@@ -52,16 +52,17 @@ test table-1.1 {a lookup at every grid point returns the stored row} -body {
     list [llength $rows] $misses
 } -result {24 {}}
 
-test table-1.2 {a lookup between VGS points is linear, not the stored curve} -body {
+test table-1.2 {between VGS points ID is interpolated in its logarithm and vdsat linearly} -body {
     small table_small k1
     set point [at tt k1 0.25 0 0]
-    list [near [dict get $point id] 1.125e-6 1e-12] [near [dict get $point vdsat] 0.175 1e-12]
+    list [near [dict get $point id] [expr {sqrt(1.0e-6 * 1.25e-6)}] 1e-12] \
+        [near [dict get $point vdsat] 0.175 1e-12]
 } -result {1 1}
 
-test table-1.3 {a lookup off the grid on all three axes is trilinear} -body {
+test table-1.3 {a lookup off the grid is geometric in VGS for ID and linear in VDS and VSB} -body {
     small table_small k1
     set point [at tt k1 0.75 1.5 0.5]
-    set id [expr {1e-6 * (1.25 + 2.0) / 2 * (1 + 0.1 * 1.5) * (1 + 0.5 * 0.5)}]
+    set id [expr {1e-6 * sqrt(1.25 * 2.0) * (1 + 0.1 * 1.5) * (1 + 0.5 * 0.5)}]
     set cgg [expr {1e-15 * (5 + 0.75 + 0.1 * 1.5 + 0.2 * 0.5)}]
     list [near [dict get $point id] $id 1e-12] [near [dict get $point cgg] $cgg 1e-12]
 } -result {1 1}
@@ -80,6 +81,12 @@ test table-1.5 {rows with different thresholds are blended at equal overdrive} -
     set point [at tt k1 1.25 0.5 0.5]
     list [near [dict get $point id] 2e-6 1e-12] [near [dict get $point vth] 0.75 1e-12]
 } -result {1 1}
+
+test table-1.6 {a value that is not positive at both ends is interpolated linearly} -body {
+    list [near [between 1 1e-6 4e-6 0.5] 2e-6 1e-12] [near [between 1 0 4e-6 0.5] 2e-6 1e-12] \
+        [near [between 1 -1e-9 4e-6 0.25] 9.9925e-7 1e-12] \
+        [near [between 0 1e-6 4e-6 0.5] 2.5e-6 1e-12]
+} -result {1 1 1 1}
 
 # Points off the grid
 foreach {name vgs vds vsb} {
@@ -111,44 +118,44 @@ test table-2.text {a coordinate that is not a number fails} -body {
 # Faulty table files
 test table-3.1 {a table holding nan fails with its line} -body {
     small table_garbled k1
-} -returnCodes error -match glob -result {table '*table_garbled/tt/k1.tbl' line 29: cannot parse row '1.5 1 0 nan *'}
+} -returnCodes error -match glob -result {table '*table_garbled/tt/k1.txt' line 31: cannot parse row '1.5 1 0 nan *'}
 
 test table-3.2 {a truncated table fails} -body {
     small table_truncated k1
-} -returnCodes error -match glob -result {table '*table_truncated/tt/k1.tbl' is truncated or has extra rows (expected 24 rows and an end line)}
+} -returnCodes error -match glob -result {table '*table_truncated/tt/k1.txt' is truncated or has extra rows (expected 24 rows and an end line)}
 
 test table-3.3 {a row with a value missing fails with its line} -body {
     small table_short k1
-} -returnCodes error -match glob -result {table '*table_short/tt/k1.tbl' line 31: cannot parse row *}
+} -returnCodes error -match glob -result {table '*table_short/tt/k1.txt' line 33: cannot parse row *}
 
 test table-3.4 {two rows out of order fail} -body {
     small table_shuffled k1
-} -returnCodes error -match glob -result {table '*table_shuffled/tt/k1.tbl' line 27: point '1 1 0' is out of place, expected 0.5 1 0}
+} -returnCodes error -match glob -result {table '*table_shuffled/tt/k1.txt' line 29: point '1 1 0' is out of place, expected 0.5 1 0}
 
 test table-3.5 {a missing table fails and names the command that builds it} -body {
     small table_small k9
-} -returnCodes error -match glob -result {no table for unit 'k9' at corner 'tt': '*table_small/tt/k9.tbl' is missing (run 'pausize table' first)}
+} -returnCodes error -match glob -result {no table for unit 'k9' at corner 'tt': '*table_small/tt/k9.txt' is missing (run 'pausize table' first)}
 
 test table-3.6 {a table built for another corner fails} -body {
     small table_other k1
-} -returnCodes error -match glob -result {table '*table_other/tt/k1.tbl' is for corner 'ff_hot', not 'tt'}
+} -returnCodes error -match glob -result {table '*table_other/tt/k1.txt' is for corner 'ff_hot', not 'tt'}
 
 test table-3.7 {a table without its temperature fails} -body {
-    set channel [open [file join $cases table_small tt k1.tbl]]
+    set channel [open [file join $cases table_small tt k1.txt]]
     set text [::read $channel]
     close $channel
     file mkdir [file join $scratch notemp tt]
-    set channel [open [file join $scratch notemp tt k1.tbl] w]
+    set channel [open [file join $scratch notemp tt k1.txt] w]
     puts -nonewline $channel [regsub -line {^temp 27$} $text ""]
     close $channel
     forget
-    load [file join $scratch notemp] tt k1
-} -returnCodes error -match glob -result {table '*notemp/tt/k1.tbl' has no 'temp' in its header}
+    load [file join $scratch notemp] tt k1 text
+} -returnCodes error -match glob -result {table '*notemp/tt/k1.txt' has no 'temp' in its header}
 
 test table-3.8 {an unknown corner fails before any file is read} -body {
     small table_small k1
     forget
-    load [file join $cases table_small] nokit k1
+    load [file join $cases table_small] nokit k1 text
 } -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot)}
 
 # Current solving
@@ -172,12 +179,15 @@ test table-4.3 {vgs_for_id solves just inside and fails just past the bottom} -b
 } -result {1 1}
 
 test table-4.4 {vgs_for_id takes the highest crossing and the least current inside the axis} -body {
-    # k2 falls from 3 uA to 1 uA before it rises to 4 uA
+    # k2 falls from 3 uA to 1 uA before it rises to 4 uA. ID is geometric
+    # between grid points, so 2.5 uA lies ln(1.25)/ln(2) of the way from
+    # 2 uA at 1.0 V to 4 uA at 1.5 V.
     small table_small k2
     set range [id_range tt k2 0 0]
     set high [vgs_for_id tt k2 2.5e-6 0 0]
     set low [vgs_for_id tt k2 1.01e-6 0 0]
-    list $range [near $high 1.125 1e-6] [near $low 0.505 1e-6] \
+    list $range [near $high [expr {1 + 0.5 * log(1.25) / log(2)}] 1e-6] \
+        [near $low [expr {0.5 + 0.5 * log(1.01) / log(2)}] 1e-6] \
         [catch {vgs_for_id tt k2 0.99e-6 0 0}]
 } -result {{1e-6 4e-6} 1 1 1}
 
@@ -196,9 +206,11 @@ test table-4.6 {by_density returns the point at the requested current} -body {
 # gm/ID solving
 test table-5.1 {by_gmid matches the closed-form point on the strong-inversion side} -body {
     small table_small k1
-    # Between VGS 0.5 and 1.0, (25 - 5t) / (1.25 + 0.75t) = 15 gives t = 5/13
+    # Between VGS 0.5 and 1.0, gm goes as 25 uS times 0.8^t and ID as
+    # 1.25 uA times 1.6^t, so gm/ID is 20 S/A times 0.5^t and 15 S/A falls
+    # at t = log2(4/3)
     set point [by_gmid tt k1 15 0 0]
-    list [near [dict get $point vgs] [expr {0.5 + 0.5 * 5 / 13.0}] 1e-6] \
+    list [near [dict get $point vgs] [expr {0.5 + 0.5 * log(4 / 3.0) / log(2)}] 1e-6] \
         [near [expr {[dict get $point gm] / [dict get $point id]}] 15 1e-6]
 } -result {1 1}
 
@@ -251,14 +263,16 @@ test table-6.1 {every unit finger has a built table at every corner} -body {
 #
 # The n fingers sit on a source at 0.4 V and the p finger on a source at
 # 3.3 V, unlike the sweep deck, so that a bias error in the sweep shows up.
-proc operating_points {folder points} {
+proc operating_point_deck {folder points corner} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
     file delete -force $folder
     file mkdir $folder
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [list "* Single finger operating points" ".lib $library tt" ".temp 27"]
+    set definition [::pausize::corners::get $corner]
+    set lines [list "* Single finger operating points" \
+        ".lib $library [dict get $definition process]" ".temp [dict get $definition temp]"]
     set probes {}
     set index 0
     foreach point $points {
@@ -293,16 +307,11 @@ proc operating_points {folder points} {
     set channel [open [file join $folder op.sp] w]
     puts $channel [join $lines \n]
     close $channel
+    return $probes
+}
 
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b op.sp 2>@1} output]
-    cd $here
-    if {$code} {
-        error "ngspice operating point failed: $output"
-    }
-
-    # Read each point back in table signs
+# Read each point of an operating point run back in table signs
+proc operating_point_values {output points probes} {
     set results {}
     set index 0
     foreach point $points {
@@ -321,6 +330,36 @@ proc operating_points {folder points} {
         incr index
     }
     return $results
+}
+
+# Run operating points of several decks at once, each {folder points corner}
+#
+# Loading the model library takes most of a run, so the decks run side by side.
+proc operating_point_runs {runs} {
+    set channels {}
+    set here [pwd]
+    foreach run $runs {
+        lassign $run folder points corner
+        set probes($folder) [operating_point_deck $folder $points $corner]
+        cd $folder
+        lappend channels [open "|ngspice -b op.sp 2>@1" r]
+        cd $here
+    }
+    set results {}
+    foreach run $runs channel $channels {
+        lassign $run folder points
+        set output [::read $channel]
+        if {[catch {close $channel} message]} {
+            error "ngspice operating point in $folder failed: $message\n$output"
+        }
+        lappend results [operating_point_values $output $points $probes($folder)]
+    }
+    return $results
+}
+
+# Run one operating point deck
+proc operating_points {folder points {corner tt}} {
+    return [lindex [operating_point_runs [list [list $folder $points $corner]]] 0]
 }
 
 set points {
@@ -426,6 +465,359 @@ test table-6.10 {a lookup at corner nokit fails} -body {
     dir $tables
     at nokit n1 1.2 1.0 0
 } -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot)}
+
+# Binary form of the small table
+proc binary_case {name} {
+    variable cases
+    variable scratch
+    set table [read [file join $cases table_small tt k1.txt]]
+    set header [dict get $table header]
+    set points [dict get $header points]
+    set columns [dict create]
+    foreach quantity {id gm gds gmb cgg vdsat vth} {
+        set values {}
+        for {set i 0} {$i < $points} {incr i} {
+            lappend values [value $table $quantity $i]
+        }
+        dict set columns $quantity $values
+    }
+    file mkdir [file join $scratch $name tt]
+    set path [file join $scratch $name tt k1.tbl]
+    write $path $header $columns
+    return $path
+}
+
+# Read a file as bytes, or write bytes to it
+proc bytes {path {content ""}} {
+    if {$content eq ""} {
+        set channel [open $path r]
+        fconfigure $channel -translation binary
+        set content [::read $channel]
+    } else {
+        set channel [open $path w]
+        fconfigure $channel -translation binary
+        puts -nonewline $channel $content
+    }
+    close $channel
+    return $content
+}
+
+# Split a binary table into its header text and its data
+proc split_table {path} {
+    set content [bytes $path]
+    set end [string first "\ndata\n" $content]
+    return [list [string range $content 0 $end+5] [string range $content $end+6 end]]
+}
+
+test table-7.1 {the binary form gives the lookups of the text form to float precision} -body {
+    binary_case binary_small
+    forget
+    load [file join $scratch binary_small] tt k1
+    set binary [at tt k1 0.75 1.5 0.5]
+    small table_small k1
+    set text [at tt k1 0.75 1.5 0.5]
+    set misses {}
+    foreach quantity {id gm gds gmb cgg vdsat vth} {
+        if {![near [dict get $binary $quantity] [dict get $text $quantity] 2e-7]} {
+            lappend misses $quantity
+        }
+    }
+    list [file size [file join $scratch binary_small tt k1.tbl]] $misses
+} -match glob -result {* {}}
+
+test table-7.2 {a binary table cut short by one byte fails} -body {
+    set path [binary_case binary_truncated]
+    bytes $path [string range [bytes $path] 0 end-1]
+    forget
+    load [file join $scratch binary_truncated] tt k1
+} -returnCodes error -match glob -result {table '*binary_truncated/tt/k1.tbl' is truncated (675 of 676 bytes of data)}
+
+test table-7.3 {a binary table with one byte after its data fails} -body {
+    set path [binary_case binary_long]
+    bytes $path "[bytes $path]\x00"
+    forget
+    load [file join $scratch binary_long] tt k1
+} -returnCodes error -match glob -result {table '*binary_long/tt/k1.tbl' has 1 bytes after its data}
+
+test table-7.4 {a binary table with one flipped bit fails its checksum} -body {
+    set path [binary_case binary_garbled]
+    lassign [split_table $path] header data
+    set byte [expr {[scan [string index $data 300] %c] ^ 1}]
+    bytes $path "$header[string replace $data 300 300 [format %c $byte]]"
+    forget
+    load [file join $scratch binary_garbled] tt k1
+} -returnCodes error -match glob -result {table '*binary_garbled/tt/k1.tbl' is garbled (checksum *, header says *)}
+
+test table-7.5 {a binary table with big-endian data fails as such} -body {
+    # The checksum is made anew over the swapped data, so that only the byte
+    # order is wrong
+    set path [binary_case binary_swapped]
+    lassign [split_table $path] header data
+    binary scan $data r* values
+    set swapped [binary format R* $values]
+    set header [regsub -line {^crc32 .*$} $header "crc32 [format %08x [zlib crc32 $swapped]]"]
+    bytes $path $header$swapped
+    forget
+    load [file join $scratch binary_swapped] tt k1
+} -returnCodes error -match glob -result {table '*binary_swapped/tt/k1.tbl' holds big-endian data, this reader takes float32-le}
+
+test table-7.6 {a binary table that declares another encoding fails} -body {
+    set path [binary_case binary_encoding]
+    lassign [split_table $path] header data
+    bytes $path [regsub -line {^encoding .*$} $header "encoding float32-be"]$data
+    forget
+    load [file join $scratch binary_encoding] tt k1
+} -returnCodes error -match glob -result {table '*binary_encoding/tt/k1.tbl' is encoded as 'float32-be', this reader takes float32-le}
+
+test table-7.7 {a binary table without its checksum fails} -body {
+    set path [binary_case binary_nocrc]
+    lassign [split_table $path] header data
+    bytes $path [regsub -line {^crc32 .*\n} $header ""]$data
+    forget
+    load [file join $scratch binary_nocrc] tt k1
+} -returnCodes error -match glob -result {table '*binary_nocrc/tt/k1.tbl' has no 'crc32' in its header}
+
+test table-7.8 {a file that is not a table fails on its first line} -body {
+    set path [binary_case binary_foreign]
+    bytes $path "GDSII\x00\x06\x00\x02\x02\x58\n"
+    forget
+    load [file join $scratch binary_foreign] tt k1
+} -returnCodes error -match glob -result {table '*binary_foreign/tt/k1.tbl' is not a pausize gm/ID table (its first line is 'GDSII*')}
+
+test table-7.9 {a header line that does not parse fails with its line} -body {
+    set path [binary_case binary_header]
+    lassign [split_table $path] header data
+    bytes $path [regsub -line {^temp 27$} $header "temp=27"]$data
+    forget
+    load [file join $scratch binary_header] tt k1
+} -returnCodes error -match glob -result {table '*binary_header/tt/k1.tbl' line 16: cannot parse 'temp=27'}
+
+test table-7.10 {the writer refuses a nan and a short column} -body {
+    set table [read [file join $cases table_small tt k1.txt]]
+    set header [dict get $table header]
+    set columns [dict create]
+    foreach quantity {id gm gds gmb cgg vdsat vth} {
+        dict set columns $quantity [lrepeat 24 1.0]
+    }
+    set path [file join $scratch binary_refused.tbl]
+    dict set columns gds [lreplace [dict get $columns gds] 5 5 NaN]
+    set nan [catch {write $path $header $columns} first]
+    dict set columns gds [lrange [dict get $columns gds] 6 end]
+    set short [catch {write $path $header $columns} second]
+    list $nan $first $short $second [file exists $path]
+} -match glob -result {1 {table '*binary_refused.tbl': column gds holds 'NaN', not a finite number} 1 {table '*binary_refused.tbl': column gds has 18 values, expected 24} 0}
+
+# Header checks against the unit, corner, grid and model library of now
+proc fake {name changes} {
+    variable scratch
+    set header [fields n1 [::pausize::corners::get tt] [library]]
+    foreach {key value} $changes {
+        dict set header $key $value
+    }
+    set points 1
+    foreach axis {vgs vds vsb} {
+        set points [expr {$points * [llength [dict get $header $axis]]}]
+    }
+    dict set header points $points
+    set columns [dict create]
+    foreach quantity {id gm gds gmb cgg vdsat vth} value {1e-6 1e-5 1e-8 1e-6 1e-14 0.1 0.7} {
+        dict set columns $quantity [lrepeat $points $value]
+    }
+    file mkdir [file join $scratch $name tt]
+    write [file join $scratch $name tt n1.tbl] $header $columns
+    forget
+    return [catch {load [file join $scratch $name] tt n1} message]$message
+}
+
+# Move one grid point of an axis by an offset
+proc moved {axis index offset} {
+    set values [axis $axis]
+    return [lreplace $values $index $index [format %.12g [expr {[lindex $values $index] + $offset}]]]
+}
+
+test table-8.1 {a table written with the fields of now loads} -body {
+    fake header_now {}
+} -match glob -result {0*tt/n1.tbl}
+
+test table-8.2 {a unit width just inside the tolerance loads and one just past it fails} -body {
+    list [fake header_w_in [list w [expr {5 * (1 + 0.9e-6)}]]] \
+        [fake header_w_out [list w [expr {5 * (1 + 1.1e-6)}]]]
+} -match glob -result {0* {1table '*header_w_out/tt/n1.tbl' was built with w 5.0000055, the unit finger now has w 5 (run 'pausize table' again)}}
+
+test table-8.3 {a drain area just inside the tolerance loads and one just past it fails} -body {
+    list [fake header_ad_in [list ad [expr {3.05 * (1 - 0.9e-6)}]]] \
+        [fake header_ad_out [list ad [expr {3.05 * (1 - 1.1e-6)}]]]
+} -match glob -result {0* {1table '*' was built with ad 3.04999*, the unit finger now has ad 3.05 *}}
+
+test table-8.4 {a grid point moved just inside the tolerance loads and one just past it fails} -body {
+    list [fake header_grid_in [list vgs [moved vgs 10 0.9e-9]]] \
+        [fake header_grid_out [list vgs [moved vgs 10 1.1e-9]]]
+} -match glob -result {0* {1table '*header_grid_out/tt/n1.tbl' has vgs point 0.2000000011 where the grid now has 0.2 (run 'pausize table' again)}}
+
+test table-8.5 {a table on a grid with one VDS point fewer fails} -body {
+    fake header_grid_short [list vds [lrange [axis vds] 0 end-1]]
+} -match glob -result {1table '*' has 49 vds points, the grid now has 50 (run 'pausize table' again)}
+
+test table-8.6 {a table of the right corner name at another temperature fails} -body {
+    list [fake header_temp_same {temp 27.0}] [fake header_temp_out {temp 27.001}]
+} -match glob -result {0* {1table '*' was built at 27.001 C, corner 'tt' is now at 27 C (run 'pausize table' again)}}
+
+test table-8.7 {a table of the right corner name at another process fails} -body {
+    fake header_process {process ff}
+} -match glob -result {1table '*' has process 'ff', it must now be 'tt' (run 'pausize table' again)}
+
+test table-8.8 {a table of another corner fails} -body {
+    fake header_corner {corner ss_cold process ss temp -40}
+} -match glob -result {1table '*' is for corner 'ss_cold', not 'tt'}
+
+test table-8.9 {a table built from another model library fails} -body {
+    fake header_library {library /nokit/libs.tech/combined/sky130.lib.spice}
+} -match glob -result {1table '*' has library '/nokit/libs.tech/combined/sky130.lib.spice', it must now be '*/sky130A/libs.tech/combined/sky130.lib.spice' (run 'pausize table' again)}
+
+test table-8.10 {a table of another model or another current fails} -body {
+    list [fake header_model {model sky130_fd_pr__pfet_g5v0d10v5}] \
+        [fake header_current {current channel}]
+} -match glob -result {{1table '*' has model 'sky130_fd_pr__pfet_g5v0d10v5', it must now be 'sky130_fd_pr__nfet_g5v0d10v5' *} {1table '*' has current 'channel', it must now be 'drain terminal' *}}
+
+test table-8.11 {the table step lists a corner with a refused table and passes a current one} -body {
+    file mkdir [file join $scratch stale tt]
+    file copy -force [file join $scratch header_process tt n1.tbl] [file join $scratch stale tt n1.tbl]
+    set reasons [stale [file join $scratch stale] {tt}]
+    list [dict keys $reasons] [string match "*n05.tbl' is missing*" [dict get $reasons tt]] \
+        [stale $tables [::pausize::corners::names]]
+} -result {tt 1 {}}
+
+# Fixed points against ngspice and against the text tables of the first landing
+#
+# Each figure of the compact tables must be as close to a fresh ngspice
+# operating point as the text tables were, within a small slack. Both share
+# the 0.25 V VSB step, whose error in weak inversion is several percent, so a
+# fixed bound would hide a regression inside that error.
+variable slack {id 0.005 gm 0.005 gds 0.005 gmb 0.005 cgg 0.002 vdsat 0.0001 vth 0.0001}
+variable absolute {vdsat vth}
+
+# Read the lines of a fixture file that are not comments
+proc fixture {name} {
+    variable cases
+    set channel [open [file join $cases table_points $name]]
+    set lines {}
+    foreach line [split [::read $channel] \n] {
+        if {[string trim $line] ne "" && [string index $line 0] ne "#"} {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
+# Return the error of a figure against a reference
+proc error_of {quantity value reference} {
+    variable absolute
+    if {$quantity in $absolute} {
+        return [expr {abs($value - $reference)}]
+    }
+    return [expr {abs($value / $reference - 1)}]
+}
+
+# Tell whether a new figure is further from the reference than the old one by more than the slack
+proc worse {quantity new old reference} {
+    variable slack
+    expr {[error_of $quantity $new $reference] > [error_of $quantity $old $reference]
+        + [dict get $slack $quantity]}
+}
+
+set fixed_points [fixture points.txt]
+set today [dict create]
+foreach line [fixture today.txt] {
+    lassign $line corner unit vgs vds vsb
+    dict set today [list $corner $unit $vgs $vds $vsb] [lrange $line 5 end]
+}
+
+test table-9.1 {the fixtures hold every fixed point of every table} -body {
+    set missing 0
+    foreach corner $corners {
+        foreach unit $units {
+            foreach point $fixed_points {
+                if {![dict exists $today [list $corner $unit {*}$point]]} {
+                    incr missing
+                }
+            }
+        }
+    }
+    list [llength $fixed_points] $missing
+} -result {5 0}
+
+set fixed_references [dict create]
+
+test table-9.2 {every table is as close to ngspice at the fixed points as the text tables were} -body {
+    forget
+    dir $tables
+    set misses {}
+    foreach quantity {id gm gds gmb cgg vdsat vth} {
+        set worst($quantity) {0 0}
+    }
+    set requests {}
+    foreach unit $units {
+        foreach point $fixed_points {
+            lappend requests [list $unit {*}$point]
+        }
+    }
+    set runs {}
+    foreach corner $corners {
+        lappend runs [list [file join $scratch fixed_$corner] $requests $corner]
+    }
+    puts "table.test: ngspice operating points at [join $corners {, }]"
+    foreach corner $corners results [operating_point_runs $runs] {
+        foreach request $requests reference $results {
+            dict set fixed_references [list $corner {*}$request] $reference
+            lassign $request unit vgs vds vsb
+            set point [at $corner $unit $vgs $vds $vsb]
+            set old [dict get $today [list $corner $unit $vgs $vds $vsb]]
+            set compared [expr {$vds == 0 ? {gds cgg vth} : {id gm gds gmb cgg vdsat vth}}]
+            foreach quantity {id gm gds gmb cgg vdsat vth} before $old {
+                if {$quantity ni $compared} {
+                    continue
+                }
+                set expected [dict get $reference $quantity]
+                set now [dict get $point $quantity]
+                lassign $worst($quantity) now_worst then_worst
+                set worst($quantity) [list \
+                    [expr {max([error_of $quantity $now $expected], $now_worst)}] \
+                    [expr {max([error_of $quantity $before $expected], $then_worst)}]]
+                if {[worse $quantity $now $before $expected]} {
+                    lappend misses [format "%s %s %s at %s %s %s: %.4g, text table %.4g, ngspice %.4g" \
+                        $corner $unit $quantity $vgs $vds $vsb $now $before $expected]
+                }
+            }
+        }
+    }
+    foreach quantity {id gm gds gmb cgg vdsat vth} {
+        lassign $worst($quantity) now then
+        set unit [expr {$quantity in $absolute ? "mV" : "%"}]
+        set scale [expr {$quantity in $absolute ? 1000 : 100}]
+        puts [format "table.test: %-5s worst error against ngspice, compact %.3f %s, text %.3f %s" \
+            $quantity [expr {$now * $scale}] $unit [expr {$then * $scale}] $unit]
+    }
+    set misses
+} -result {}
+
+test table-9.3 {a figure just past the slack is worse, in either direction from the reference} -body {
+    list [worse id 1.0251e-6 1.02e-6 1e-6] [worse id 1.0249e-6 1.02e-6 1e-6] \
+        [worse id 0.9749e-6 1.02e-6 1e-6] [worse id 1.02e-6 1.0251e-6 1e-6] \
+        [worse vth 0.70111 0.7010 0.7] [worse vth 0.70109 0.7010 0.7] \
+        [worse vth 0.69889 0.7010 0.7]
+} -result {1 0 1 0 1 0 1}
+
+test table-9.4 {a table from the wrong corner is worse than the text tables at the fixed points} -body {
+    # The ff_hot table read as tt must fail the comparison at the first point
+    forget
+    dir $tables
+    set point [at ff_hot n1 1.263 1.537 0.613]
+    set old [dict get $today [list tt n1 1.263 1.537 0.613]]
+    set reference [dict get $fixed_references {tt n1 1.263 1.537 0.613}]
+    list [worse id [dict get $point id] [lindex $old 0] [dict get $reference id]] \
+        [worse gm [dict get $point gm] [lindex $old 1] [dict get $reference gm]]
+} -result {1 1}
 
 cleanupTests
 }

@@ -36,7 +36,7 @@ under `build/`:
 
 | Output | Contents |
 |---|---|
-| `build/tables/<corner>/<unit>.tbl` | gm/ID table of one unit finger at one corner |
+| `build/tables/<corner>/<unit>.tbl` | gm/ID table of one unit finger at one corner (binary form) |
 | `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, and each biased device's predicted ID, gm, gds and VGS at each corner |
 | `build/integrator/integrator.spice` | schematic netlist |
 | `build/gds/integrator.gds` | layout |
@@ -45,6 +45,41 @@ under `build/`:
 The locked limits are in `signoff/integrator.limits.toml` and `signoff/pixel.limits.toml`, which are copies of the
 project's locked specification and must not be edited. `signoff/pending` lists every row that is not met yet, with
 its reason.
+
+## gm/ID tables
+
+`pausize table` sweeps every unit finger in ngspice at every corner of the specification and writes one table for
+each finger and corner, `build/tables/<corner>/<unit>.tbl`. A table holds ID, gm, gds, gmb, Cgg, VDSAT and VTH on
+this grid:
+
+| Axis | Points |
+|---|---|
+| VGS | 0 to 2.2 V in 20 mV steps, then to 3.3 V in 50 mV steps |
+| VDS | 0 to 0.3 V in 25 mV steps, to 1.0 V in 50 mV steps, then to 3.3 V in 100 mV steps |
+| VSB | 0 to 2.0 V in 250 mV steps |
+
+ID is the current into the drain terminal, so at high VDS and temperature it includes a few percent of
+impact-ionisation current. A p finger's voltages and currents are stored as positive magnitudes. A lookup
+interpolates ID, gm, gds and gmb along VGS in their logarithm and the other quantities linearly, and blends the
+neighbouring VDS and VSB rows at equal overdrive.
+
+The file is a text header followed by little-endian float32 data. The header names the unit finger's model and
+geometry, the corner's process and temperature, the model library, the grid, what ID is, and the length and CRC-32
+of the data. The reader refuses a table that is cut short, garbled or in the other byte order, and a table whose
+header no longer matches the unit finger (to 1 ppm), the grid (to 1 nV), the corner or the model library under
+`$PDK_ROOT`. `make` runs `pausize table` every time, which checks every table and sweeps again only the corners
+whose tables it refuses.
+
+`pausize export FOLDER` writes the text form of every table, for reading or plotting. `make bench` loads both forms
+and sizes the integrator from each, with the sizing pinned to one core. In the run made with the change that brought
+the binary form, the 21 tables took 35.2 MB against 208 MB of text and loaded in 0.13 s against 44.5 s, and
+`pausize size integrator` took 1.9 s against 51 s, with byte-identical records. The text tables of commit 8b77108,
+on a 10 mV VGS grid, took 484 MB, and the sizing from them took 85 s on the same machine.
+
+Both table forms were compared with fresh ngspice operating points at five fixed points in every table
+(`tests/table.test`). Their worst error is 6.9 % in ID and 11 % in gmb, in weak inversion at ss/-40 C with the body
+bias halfway between two VSB rows. The first landing's text tables were off by 7.4 % and 12 % at the same points,
+because both grids share the 250 mV VSB step.
 
 ## Source tree
 
@@ -59,6 +94,7 @@ NAME` finds a block by its folder, so adding a block touches no other block.
 | `blocks/integrator/` | sizing, floorplan, benches and loop model of the first integrator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | project tests, with their own inputs in `tests/cases/` |
+| `bench/` | benchmarks of pausize itself (`make bench`) |
 | `doc/` | design review and studies |
 
 ## Integrator
