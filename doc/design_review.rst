@@ -233,8 +233,8 @@ Findings of the loop change review
 Findings of the table change
 ----------------------------
 
-The compact tables replaced the text tables of the first landing. The change was reviewed for what a table can
-silently get wrong.
+The compact tables replaced the text tables of the first landing. These findings list the ways in which a table can
+give wrong figures without an error that were found while the binary form was written.
 
 .. list-table::
    :header-rows: 1

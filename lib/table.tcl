@@ -842,6 +842,9 @@ proc ::pausize::table::mismatch {header corner unit} {
             }
         }
     }
+    if {![string is double -strict [dict get $header temp]]} {
+        return "has temperature '[dict get $header temp]', which is not a number"
+    }
     if {[dict get $header temp] != [dict get $wanted temp]} {
         return "was built at [dict get $header temp] C, corner '$corner' is now at\
             [dict get $wanted temp] C"

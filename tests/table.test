@@ -659,8 +659,9 @@ test table-8.5 {a table on a grid with one VDS point fewer fails} -body {
 } -match glob -result {1table '*' has 49 vds points, the grid now has 50 (run 'pausize table' again)}
 
 test table-8.6 {a table of the right corner name at another temperature fails} -body {
-    list [fake header_temp_same {temp 27.0}] [fake header_temp_out {temp 27.001}]
-} -match glob -result {0* {1table '*' was built at 27.001 C, corner 'tt' is now at 27 C (run 'pausize table' again)}}
+    list [fake header_temp_same {temp 27.0}] [fake header_temp_out {temp 27.001}] \
+        [fake header_temp_text {temp hot}]
+} -match glob -result {0* {1table '*' was built at 27.001 C, corner 'tt' is now at 27 C (run 'pausize table' again)} {1table '*' has temperature 'hot', which is not a number (run 'pausize table' again)}}
 
 test table-8.7 {a table of the right corner name at another process fails} -body {
     fake header_process {process ff}
