@@ -666,7 +666,8 @@ proc ::pausize::table::read_binary {path channel} {
             this reader takes $encoding"
     }
     set bytes [expr {4 + 4 * [llength $quantities] * $points}]
-    if {[dict get $header bytes] != $bytes} {
+    if {![string is integer -strict [dict get $header bytes]]
+            || [dict get $header bytes] != $bytes} {
         error "table '$path' declares [dict get $header bytes] bytes of data,\
             its grid needs $bytes"
     }

@@ -577,6 +577,14 @@ test table-7.7 {a binary table without its checksum fails} -body {
     load [file join $scratch binary_nocrc] tt k1
 } -returnCodes error -match glob -result {table '*binary_nocrc/tt/k1.tbl' has no 'crc32' in its header}
 
+test table-7.11 {a binary table whose declared length is not a number fails} -body {
+    set path [binary_case binary_bytes]
+    lassign [split_table $path] header data
+    bytes $path [regsub -line {^bytes .*$} $header "bytes many"]$data
+    forget
+    load [file join $scratch binary_bytes] tt k1
+} -returnCodes error -match glob -result {table '*binary_bytes/tt/k1.tbl' declares many bytes of data, its grid needs 676}
+
 test table-7.8 {a file that is not a table fails on its first line} -body {
     set path [binary_case binary_foreign]
     bytes $path "GDSII\x00\x06\x00\x02\x02\x58\n"
