@@ -22,15 +22,20 @@ Findings of the first review
      - A slew booster made of offset comparators switches too slowly at 1 uA, dumps about 0.21 V into the output when
        it turns off at 100 uA, and is too weak at 40 uA to settle in 45 ns at ff/85 C.
      - serious
-     - A second tail bank (``mboost`` with its switch ``mbsw``) adds about 40 uA while ``phi2b`` is high. Both are in
-       the netlist and the layout of this release. Their sizing for settling is the next piece of work.
-     - Not covered yet. The ``settle`` bench will cover it at ff/85 C with cap low (pending row
-       ``integrator:spec:settle``).
+     - The boost bank of the plan, switched by ``phi2b``, was built and then replaced, because it disturbed the tail's
+       bias line and set the tail back in the middle of settling (finding S1 below). The tail now follows the
+       phases: 8 uA in phase 1 and about 80 uA while ``phi2`` is high.
+     - ``settle`` bench, rows ``settle`` (30 samples at tt, worst 39.3 ns) and ``settle_at_corners`` (worst 39.5 ns at
+       ss/-20 C, 33.7 ns at ff/85 C with cap low). The comparison with the boost is in ``doc/settling.md``, from
+       ``blocks/integrator/tail_study.tcl``.
    * - 2
      - Settling at ff/85 C, where gm of the input device falls and linear settling alone takes 35 to 36 ns.
      - serious
-     - The sizing is to compute slewing and linear settling at every corner with 10 % margin at the worst one.
-     - Not covered yet. The settling estimate and the ``settle`` bench come with the tail boost work.
+     - ``pausize size integrator`` computes the slewing time, the linear settling time and the mean current at every
+       corner, and checks 10 % margin at its slowest corner.
+     - ``tests/size.test``: the estimate within a factor of 1.5 of the ``settle`` bench at tt, the margin kept, and
+       the margin check at unequal corners in both orders and just past 40.5 ns. The ``settle`` bench at every
+       corner (``settle_at_corners``).
    * - 3
      - DC gain judged at 1.8 V only, while the gain falls well below 70 dB near the ends of the output range.
      - serious
@@ -48,7 +53,7 @@ Findings of the first review
    * - 5
      - Noise at ff/85 C with cap low totals about 146 uV against 150 uV.
      - serious
-     - The sizing is to keep 10 % margin on noise at that corner, buying settling time with the boost.
+     - The sizing is to keep 10 % margin on noise at that corner, buying settling time with the phase 2 current.
      - Not covered yet. The ``noise`` bench at ff/85 C is later work.
    * - 6
      - An opened power-down net can leave the off current under the limit, so the fault would go unseen.
@@ -66,8 +71,10 @@ Findings of the first review
    * - 8
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
-     - ``settle.i_active_ua`` is to use alternating steps, compared once with the hand formula.
-     - Not covered yet. The ``settle`` bench is later work (pending row ``integrator:spec:i_active``).
+     - ``settle.i_active_ua`` is the mean ``vdd`` current over ten 10 MHz cycles of alternating steps.
+     - ``settle`` bench, rows ``i_active`` (30 samples, worst 55.8 uA) and ``i_active_at_corners`` (worst 54.3 uA at
+       ff/85 C). ``tests/size.test`` holds the sizing's phase-weighted mean current, 47.4 uA at tt, within 20 % of
+       the bench's 53.3 uA.
    * - 9
      - Wake-up judged against a second, always-on instance fails on the offset difference between the two.
      - serious
@@ -84,15 +91,15 @@ Findings of the first review
      - serious
      - A column sample-and-hold buffer joins the chain in the next release, and every testbench drives ``vin``
        through 2 kOhm.
-     - Not covered yet. The ``settle`` bench will drive ``vin`` through 2 kOhm. The ``openloop`` bench holds the
-       sampling switches static, so the source resistance does not bear on it.
+     - The ``settle`` and ``dac`` benches drive ``vin`` through 2 kOhm, and both pass at every corner. The
+       ``openloop`` bench holds the sampling switches static, so the source resistance does not bear on it.
    * - 12
      - At ss/-20 C the tail node sits near 0.25 V, so a prediction from the nominal mirror ratio is wrong.
      - minor
      - The tail devices use L = 2 um, and each prediction is read from the corner's table at the device's own terminal
        voltages, which the sizing solves for at that corner.
-     - ``tests/size.test`` (tail current within 8 uA of 40 uA at every corner, input pair currents summing to the
-       tail). The ``trust`` bench is later work.
+     - ``tests/size.test`` (phase 1 tail current within 1.6 uA of 8 uA and phase 2 current between 60 uA and 100 uA at
+       every corner, input pair currents summing to the tail). The ``trust`` bench is later work.
    * - 13
      - Switches and clamps carry no current, so a relative error against them is 0/0.
      - minor
@@ -111,9 +118,10 @@ Findings of the first review
    * - 16
      - Settling at 25 MHz cannot reach 20 ns, since linear settling from the end of the boost alone takes about 25 ns.
      - minor
-     - None, because it is a stretch row. It is measured and printed, and marked out of reach after three recorded
-       attempts.
-     - Not measured yet. The ``settle`` bench is later work.
+     - None, because it is a stretch row. It is measured and printed. Three attempts are recorded in
+       ``doc/settling.md``, the best within the current limit at 33.7 ns, and the analysis there puts 20 ns out of
+       reach within 60 uA.
+     - ``settle`` bench, stretch row ``settle_25mhz`` (missed, 39.5 ns at ss/-20 C).
 
 Findings of the second review
 -----------------------------
@@ -276,14 +284,104 @@ give wrong figures without an error that were found while the binary form was wr
      - ``tests/table.test`` 9.2 prints the worst error of each quantity. The ``trust`` bench is later work (pending
        rows ``integrator:spec:gm_match`` and ``integrator:spec:id_match``).
 
+Findings of the settling work
+-----------------------------
+
+The tail boost of the plan was replaced by a tail that follows the phases, and the work found and fixed the
+following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` benches before it was kept.
+``doc/settling.md`` gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The boost bank as first drawn disturbs ``vbn`` when it switches, and ending the boost 14 ns into phase 2 steps
+       the tail back while the output settles. Redrawn on a line of its own, it still settled 10 ns to 20 ns later
+       than a tail that follows the phases at the same mean current.
+     - serious
+     - The tail follows the phases: ``mtail`` always on, ``mbank`` switched by ``phi2``. The ``phi2b`` port is gone.
+     - ``settle`` rows at every corner and in 30 samples. ``blocks/integrator/tail_study.tcl`` for the comparison.
+   * - S2
+     - The 2 uA branches let the bias lines recover from each kick with a time constant of about 100 ns, and the
+       output crept with them through the held phase 2.
+     - serious
+     - Each line is fed through a switch that opens while ``phi1`` is low and holds its level on eight MiM units of
+       decoupling in the ring of the capacitor array.
+     - ``settle`` rows. The bench prints each line's largest excursion.
+   * - S3
+     - The tail's step at the start of phase 2 draws charge from the summing node through the input device, so every
+       phase 2 ends 7 mV to 21 mV high, a step error of the ``dac`` bench.
+     - serious
+     - ``mcomp``, a third of the pair's fingers with its gate on the summing node and its channel on the bank node,
+       returns that charge.
+     - ``dac_step`` at every corner (worst 5.9 mV at ff/85 C).
+   * - S4
+     - At 8 uA in phase 1 the OTA cannot slew the output back by 1 V in reset, and the ``dac`` bench, which resets
+       every cycle, gave step errors up to 94 mV.
+     - serious
+     - A second reset switch pulls the output to ``vcm`` while ``rst`` is high.
+     - ``dac_step`` at every corner.
+   * - S5
+     - Risers of clocks, selects and the input beside the top plate of Cs and the summing node land their edges on
+       Ci. One layout gave step errors of 27 mV to 57 mV at ff/85 C.
+     - serious
+     - The tiler keeps every riser 3 um and every clock, select, reset, power-down and input riser 6 um from the
+       quiet nets (``ct``, ``vsum``, ``vout``), gives those nets a gap of the capacitor array each, and leaves an
+       empty track each side of them in every channel.
+     - ``dac_step`` at every corner. ``tests/tile.test`` (guards in both orders, just inside and past each, empty
+       tracks).
+   * - S6
+     - The NAND and NOR selects drew 10.8 uA from ``vdd`` to charge the DAC switch gates, which left too little of
+       the 60 uA for the tail.
+     - serious
+     - Each select passes ``phi2d`` or ``phi2d_n`` through a transmission gate while its code is chosen, so the gate
+       charge comes from the clock lines, as for the sampling switches. The column's clock drivers, outside this
+       block, carry it, and the active current row of this block no longer counts it.
+     - ``tests/size.test`` (each select passed only while its code is chosen). With ``pd`` high, the select logic
+       drew 0.03 uA in a probe of this work.
+   * - S7
+     - The bank's kick raises the held ``vbn`` and with it the phase 2 current, by an amount that varies with
+       mismatch. The active current spreads from 48.4 uA to 55.8 uA over the 30 samples.
+     - minor
+     - The sizing estimates the kick from the table's ``cgg`` and counts it in the phase 2 current and the mean
+       current. The margin to 60 uA is 4.2 uA in the worst sample.
+     - ``i_active`` in 30 samples. ``tests/size.test`` (mean current within 20 % of the bench).
+   * - S8
+     - The held lines float while ``phi1`` is low, so a DC operating point of the phase 2 network leaves them to
+       leakage. The ``openloop`` bench found no unity-gain frequency.
+     - minor
+     - The ``openloop`` bench ties each held line to its branch through 10 MOhm, which is open at the frequencies of
+       its sweep.
+     - ``openloop`` at every corner.
+   * - S9
+     - With its two transients the ``settle`` bench takes 18.3 s alone on one core, against the plan's 15 s.
+     - minor
+     - The current run uses a 1 ns step, which moved the figure by 0.03 %. The steps keep 0.2 ns, since 0.5 ns moved
+       the settling time by 0.12 ns and 1 ns by 0.74 ns.
+     - CI wall time of the sign-off, recorded at this landing.
+   * - S10
+     - The power bench will stop the clocks in power-down, and the held lines then float or follow their branches
+       according to the level at which ``phi1`` stops.
+     - minor
+     - Every line and every branch node has its own clamp, so either state is clamped.
+     - Not covered yet. The ``power`` bench is later work (pending rows ``integrator:spec:i_off`` and
+       ``integrator:spec:wake``).
+
 Predicted and measured unity-gain frequency
 -------------------------------------------
 
-The design record predicts the unity-gain frequency of the OTA as gm1/(2 pi CL), with CL the phase 2 load: the
-0.25 pF next stage, Ci in series with Cs and the input capacitance, and 0.1 pF for wiring. At tt the record of the
-split-capacitor design gives gm1 = 301.1 uS and CL = 0.865 pF, so the prediction is 301.1 uS / (2 pi x 0.865 pF) =
-55.4 MHz. The ``openloop`` bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to 0 dB with the same
-load.
+The design record predicts the unity-gain frequency of the OTA in phase 2 as gm1/(2 pi CL), with CL the phase 2
+load: the 0.25 pF next stage, Ci in series with Cs, the input capacitance and 0.15 pF of summing-node wiring, and
+0.1 pF of output wiring. The ``openloop`` bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to
+0 dB with the same load, at a DC operating point, where the bank carries its mirror current without the kick of a
+switching edge. The record gives that case as ``ugf_static_hz``: at tt, gm1 = 418.5 uS and CL = 0.908 pF, so
+73.4 MHz. With the kick, the record's ``ugf_hz`` is 101.9 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -291,20 +389,19 @@ load.
    * - Source
      - ugf at tt
      - Against the prediction
-   * - Design record (``pausize size integrator``)
-     - 55.4 MHz
+   * - Design record (``pausize size integrator``, ``ugf_static_hz``)
+     - 73.4 MHz
      -
    * - ``signoff sim signoff/integrator.toml openloop --schematic --corner tt --samples 0``
-     - 46.9 MHz
+     - 62.5 MHz
      - -15 %
-   * - ``signoff sim signoff/integrator.toml openloop --corner tt --samples 0`` (extracted)
-     - 38.3 MHz
+   * - ``openloop`` at tt in the whole sign-off run (extracted)
+     - 50.4 MHz
      - -31 %
 
-The schematic figure implies an effective load of 301.1 uS / (2 pi x 46.9 MHz) = 1.02 pF, so the device capacitance
-at the output adds about 0.15 pF that the prediction leaves out. The extracted figure implies 1.25 pF. The
-extraction puts 189 fF of wiring on ``vout`` and 160 fF on ``vsum``, from tracks and risers that span several rows.
-The same runs give a phase margin of 62.5 degrees on the schematic and 60.1 degrees after extraction. The comparison
-catches a factor of 2 in gm or in the load, but the 0.1 pF wiring allowance is too small for this layout. The
-``trust`` bench and its 20 % row are later work, and the prediction will need the extracted wiring of ``vout`` and
-``vsum`` before that row can pass.
+The schematic figure implies an effective load of 418.5 uS / (2 pi x 62.5 MHz) = 1.07 pF, so the device
+capacitance at the output adds about 0.16 pF that the prediction leaves out. The extracted figure implies 1.32 pF.
+The extraction puts 194 fF of wiring on ``vout`` and 184 fF on ``vsum``. The same runs give a phase margin of 58.1
+degrees on the schematic and 55.0 degrees after extraction. The comparison catches a factor of 2 in gm or in the
+load, but the wiring allowances are too small for this layout. The ``trust`` bench and its 20 % row are later work,
+and the prediction will need the extracted wiring of ``vout`` and ``vsum`` before that row can pass.

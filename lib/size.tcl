@@ -131,27 +131,6 @@ proc ::pausize::size::device {recordVar name unit fingers drain gate source role
         d $drain g $gate s $source b $bulk role $role]
 }
 
-# Add a two-input NAND or NOR of unit fingers to a record
-#
-# The devices and the inner node of the series pair are named after the gate.
-proc ::pausize::size::logic_gate {recordVar name kind output a b} {
-    upvar 1 $recordVar record
-    set inner ${name}_x
-    if {$kind eq "nand"} {
-        device record ${name}_n1 n05 1 $output $a $inner logic
-        device record ${name}_n2 n05 1 $inner $b vss logic
-        device record ${name}_p1 p05 1 $output $a vdd logic
-        device record ${name}_p2 p05 1 $output $b vdd logic
-    } elseif {$kind eq "nor"} {
-        device record ${name}_n1 n05 1 $output $a vss logic
-        device record ${name}_n2 n05 1 $output $b vss logic
-        device record ${name}_p1 p05 1 $inner $a vdd logic
-        device record ${name}_p2 p05 1 $output $b $inner logic
-    } else {
-        error "unknown logic gate '$kind' (known: nand, nor)"
-    }
-}
-
 # Add an inverter of unit fingers to a record
 proc ::pausize::size::inverter {recordVar name output input} {
     upvar 1 $recordVar record

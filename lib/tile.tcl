@@ -8,6 +8,9 @@ namespace eval ::pausize::tile {
     variable track_width 0.4
     variable stub_width 0.3
     variable riser_pitch 1.0
+    variable riser_spacing 0.9
+    variable riser_guard 3.0
+    variable riser_noise_guard 6.0
     variable row_width_max 64.0
     variable bboxes [dict create]
 
@@ -173,11 +176,28 @@ proc ::pausize::tile::row {record type tokens y0} {
     return [dict create pins $pins top $y1 right $columns]
 }
 
+# Count the tracks that a channel needs for its nets, empty ones included
+proc ::pausize::tile::track_count {nets alone} {
+    set count 0
+    set spaced 1
+    foreach net $nets {
+        if {$net in $alone} {
+            incr count [expr {$spaced ? 2 : 3}]
+            set spaced 1
+        } else {
+            incr count
+            set spaced 0
+        }
+    }
+    return $count
+}
+
 # Draw the tracks and stubs of one channel; return its tracks
 #
 # Pins below the channel rise to it and pins above it fall to it. A met2
-# stub lands on its track with a via2, a met4 stub with a via3.
-proc ::pausize::tile::channel {pins y0 direction} {
+# stub lands on its track with a via2, a met4 stub with a via3. A net listed
+# as alone has an empty track on each side.
+proc ::pausize::tile::channel {pins y0 direction {alone {}}} {
     variable track_pitch
     variable track_width
     variable stub_width
@@ -192,13 +212,22 @@ proc ::pausize::tile::channel {pins y0 direction} {
     }
     set tracks [dict create]
     set index 0
+    set spaced 1
     foreach net $nets {
+        if {$net in $alone && !$spaced} {
+            incr index
+        }
         set centre [expr {$y0 + $track_pitch / 2.0 + $index * $track_pitch}]
         if {$direction eq "down"} {
             set centre [expr {$y0 - $track_pitch / 2.0 - $index * $track_pitch}]
         }
         dict set tracks $net [dict create y $centre low Inf high -Inf]
         incr index
+        set spaced 0
+        if {$net in $alone} {
+            incr index
+            set spaced 1
+        }
     }
 
     # Draw each stub and its via
@@ -220,7 +249,7 @@ proc ::pausize::tile::channel {pins y0 direction} {
         dict set tracks $net low [expr {min([dict get $tracks $net low], $x)}]
         dict set tracks $net high [expr {max([dict get $tracks $net high], $x)}]
     }
-    set extent [expr {[llength $nets] * $track_pitch}]
+    set extent [expr {[track_count $nets $alone] * $track_pitch}]
     return [dict create tracks $tracks extent $extent]
 }
 
@@ -249,9 +278,14 @@ proc ::pausize::tile::draw_tracks {channels risers} {
 #
 # Longer risers choose first, each taking the free column nearest the middle
 # of its tracks. A net with a track among the capacitors may only use a gap
-# between capacitor columns, because the units carry met4 top plates.
-proc ::pausize::tile::place_risers {channels ports gaps columns} {
-    variable riser_pitch
+# between capacitor columns, because the units carry met4 top plates. A net
+# listed as quiet keeps every other riser at least riser_guard away, and
+# every noisy one at least riser_noise_guard away, so that none runs beside
+# it.
+proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {noisy {}}} {
+    variable riser_spacing
+    variable riser_guard
+    variable riser_noise_guard
     set count [dict create]
     set middle [dict create]
     set among_caps {}
@@ -274,7 +308,6 @@ proc ::pausize::tile::place_risers {channels ports gaps columns} {
     set nets [lsort -integer -decreasing -index 1 $nets]
 
     set risers [dict create]
-    set used {}
     foreach entry $nets {
         set net [lindex $entry 0]
         set values [dict get $middle $net]
@@ -283,8 +316,15 @@ proc ::pausize::tile::place_risers {channels ports gaps columns} {
         set best ""
         foreach x $candidates {
             set free 1
-            foreach taken $used {
-                if {abs($x - $taken) < $riser_pitch - 1e-6} {
+            dict for {other taken} $risers {
+                set distance $riser_spacing
+                if {$net in $quiet || $other in $quiet} {
+                    set distance $riser_guard
+                    if {$net in $noisy || $other in $noisy} {
+                        set distance $riser_noise_guard
+                    }
+                }
+                if {abs($x - $taken) < $distance - 1e-6} {
                     set free 0
                     break
                 }
@@ -297,7 +337,6 @@ proc ::pausize::tile::place_risers {channels ports gaps columns} {
             error "no free riser column for net '$net'"
         }
         dict set risers $net $best
-        lappend used $best
     }
     return $risers
 }

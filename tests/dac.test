@@ -12,7 +12,7 @@ namespace eval ::dac::test {
     variable root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         dac-[pid]-[clock milliseconds]]
     variable ports {vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n
-        phi2b daca dacb rst pd vout}
+        daca dacb rst pd vout}
 
     # Levels of the bench, for the hand calculation
     variable vrefp 1.725
@@ -272,7 +272,7 @@ test dac-5.3 {a garbled capacitor line fails} -body {
     refused garbled [readText [file join $cases garbled.spice]]
 } -match glob -result {1 0 {dac: unreadable capacitor line: Xcsb ct cbb *}}
 
-test dac-5.4 {a cell with the single-select ports stops ngspice} -body {
+test dac-5.4 {a cell with the ports of the boosted tail stops ngspice} -body {
     refused old-ports [readText [file join $cases old_ports.spice]]
 } -match glob -result {1 0 {dac: ngspice *}}
 

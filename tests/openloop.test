@@ -11,7 +11,7 @@ namespace eval ::openloop::test {
     variable root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         openloop-[pid]-[clock milliseconds]]
     variable ports {vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n
-        phi2b daca dacb rst pd vout}
+        daca dacb rst pd vout}
 }
 
 set ::openloop::test::standalone [expr {[file normalize $::argv0] eq [file normalize [info script]]}]
@@ -46,7 +46,8 @@ proc writeText {path text} {
 # The output follows a pwl() of (vcm - vsum) with slope 10^(gain/20) over
 # 0.5 V wide output segments centred on 1.3, 1.8 and 2.3 V, so each servo
 # level sits mid-segment. The outer segments leave 0 V and 3.3 V at a small
-# slope rather than flat, so the DC servo never sees zero gain.
+# slope rather than flat, so the DC servo never sees zero gain. The held bias
+# lines and their branches exist as nodes for the bench's ties.
 proc stub {gain13 gain18 gain23 pole} {
     variable ports
     lassign [lmap gain [list $gain13 $gain18 $gain23] {expr {pow(10.0, $gain / 20.0)}}] a1 a2 a3
@@ -67,6 +68,7 @@ proc stub {gain13 gain18 gain23 pole} {
         ".subckt integrator [join $ports]" \
         "Rsum vsum vss 1g" \
         "Rbias ibias vss 100k" \
+        {*}[lmap line {vbn vbr vbnc vbncr vbpc vbpr} {string cat "R$line $line vss 1g"}] \
         "Bgain raw vss v = pwl(v(vcm)-v(vsum), [join $points {, }])" \
         "Rpole raw slow $resistance" \
         [format "Cpole slow vss %.6e" $capacitance] \
@@ -236,6 +238,10 @@ test openloop-3.3 {phase margin of a one-pole stub is 90 degrees} -body {
 test openloop-4.1 {cell without a vsum node gives no gain} -body {
     measure nosum [readText [file join $cases nosum.spice]]
 } -returnCodes error -result {openloop: 0 gain_db lines in the log, expected 1}
+
+test openloop-4.5 {cell without the held bias lines stops ngspice} -body {
+    measure unheld [string map [list "Rvbn vbn vss 1g\n" "" "Rvbr vbr vss 1g\n" ""] [stub 80 75 85 2e3]]
+} -returnCodes error -result {openloop: ngspice exited with status 1}
 
 test openloop-4.2 {cell with a port missing stops ngspice} -body {
     measure ports [readText [file join $cases ports.spice]]

@@ -135,27 +135,6 @@ cap = "middling"
     ::pausize::size::cap_factor odd
 } -returnCodes error -result {corner 'odd' has unknown cap setting 'middling'}
 
-test size-logic-1 {a NOR puts its PMOS in series through the inner node} -body {
-    set record [dict create devices {}]
-    ::pausize::size::logic_gate record norx nor out a b
-    lmap name {norx_n1 norx_n2 norx_p1 norx_p2} {
-        dict with record devices $name {list $d $g $s}
-    }
-} -result {{out a vss} {out b vss} {norx_x a vdd} {out b norx_x}}
-
-test size-logic-2 {a NAND puts its NMOS in series through the inner node} -body {
-    set record [dict create devices {}]
-    ::pausize::size::logic_gate record nandx nand out a b
-    lmap name {nandx_n1 nandx_n2 nandx_p1 nandx_p2} {
-        dict with record devices $name {list $d $g $s}
-    }
-} -result {{out a nandx_x} {nandx_x b vss} {out a vdd} {out b vdd}}
-
-test size-logic-3 {an unknown gate kind fails} -body {
-    set record [dict create devices {}]
-    ::pausize::size::logic_gate record x xor out a b
-} -returnCodes error -result {unknown logic gate 'xor' (known: nand, nor)}
-
 test size-fingers-1 {fingers round to the nearest count and never fall to zero} -body {
     with_stub ::pausize::size::density {unit gmid vds vsb} {
         return 4e-6
@@ -231,19 +210,86 @@ test size-record-7 {each DAC switch takes its reference only in phase 2} -constr
     foreach name {s4an s4ap s5an s5ap} {
         lappend gates [dict get $record devices $name g]
     }
-    list $gates [dict get $record devices norpa_n1 g] [dict get $record devices nandpa_n1 g]
-} -result {{selpa selpa_n selna selna_n} phi2d_n phi2d}
+    set passes {}
+    foreach name {selpa_tn selpa_tp selpa_n_tn selpa_n_tp selpa_off selpa_n_off} {
+        lappend passes [dict get $record devices $name s]
+    }
+    list $gates $passes
+} -result {{selpa selpa_n selna selna_n} {phi2d phi2d phi2d_n phi2d_n vss vdd}}
 
-test size-record-4 {the tail current is near the 40 uA target at every corner} -constraints tables -body {
+test size-record-8 {a select is passed only while its code is chosen} -constraints tables -body {
+    lmap name {selpa_tn selpa_tp selpa_off selna_tn selna_tp selna_off} {
+        dict get $record devices $name g
+    }
+} -result {daca daca_n daca_n daca_n daca daca}
+
+test size-record-4 {the tail carries about 8 uA in phase 1 and about 80 uA in phase 2} -constraints tables -body {
     set off {}
     foreach corner [::pausize::corners::names] {
-        set id [dict get $record corners $corner devices mtail id]
-        if {abs($id - 40e-6) > 8e-6} {
+        set hold [dict get $record corners $corner devices mtail id]
+        set phase2 [dict get $record corners $corner figures itail_phase2_ua]
+        if {abs($hold - 8e-6) > 1.6e-6 || $phase2 < 60 || $phase2 > 100} {
             lappend off $corner
         }
     }
     set off
 } -result {}
+
+# Figures of the settle bench at tt, for the comparisons below
+set bench_tt [dict create]
+set channel [open [file join $root tests cases settle bench_tt.txt]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+        dict set bench_tt $name $value
+    }
+}
+close $channel
+
+test size-settle-1 {the settling estimate at tt is within a factor of 1.5 of the bench} -constraints tables -body {
+    set estimate [dict get $record corners tt figures t_settle_ns]
+    set measured [dict get $bench_tt t_settle_ns]
+    puts [format "size.test: settling at tt, estimate %.1f ns, bench %.1f ns" $estimate $measured]
+    expr {$estimate > $measured / 1.5 && $estimate < $measured * 1.5}
+} -result 1
+
+test size-settle-2 {the phase-weighted mean current at tt is within 20 % of the bench} -constraints tables -body {
+    set estimate [dict get $record corners tt figures i_mean_ua]
+    set measured [dict get $bench_tt i_active_ua]
+    puts [format "size.test: mean current at tt, estimate %.1f uA, bench %.1f uA" $estimate $measured]
+    expr {abs($estimate - $measured) / $measured < 0.2}
+} -result 1
+
+test size-settle-3 {the sizing keeps 10 % margin on settling at its worst corner} -constraints tables -body {
+    set margin [dict get $record margin]
+    list [dict get $margin kept] [dict get $margin limit_ns]
+} -result {1 40.5}
+
+# Margin of a record with given settling times
+proc settling_record {times} {
+    set record [dict create]
+    dict for {corner time} $times {
+        dict set record corners $corner figures t_settle_ns $time
+    }
+    return $record
+}
+
+test size-margin-1 {the margin is judged at the slower corner, listed first} -body {
+    set margin [::pausize::integrator::margin [settling_record {ss_cold 40.6 ff_hot 30.0}]]
+    list [dict get $margin corner] [dict get $margin kept]
+} -result {ss_cold 0}
+
+test size-margin-2 {the margin is judged at the slower corner, listed last} -body {
+    set margin [::pausize::integrator::margin [settling_record {ff_hot 30.0 ss_cold 40.6}]]
+    list [dict get $margin corner] [dict get $margin kept]
+} -result {ss_cold 0}
+
+test size-margin-3 {a time just inside 40.5 ns keeps the margin} -body {
+    dict get [::pausize::integrator::margin [settling_record {tt 40.4 ff_hot 12.0}]] kept
+} -result 1
+
+test size-margin-4 {a record without settling figures fails} -body {
+    ::pausize::integrator::margin [dict create corners {tt {figures {}}}]
+} -returnCodes error -match glob -result {*t_settle_ns*}
 
 # Simulate a transmission gate's on-resistance with ngspice at one level
 proc simulated_resistance {corner fingers level} {

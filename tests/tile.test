@@ -171,4 +171,44 @@ test tile-risers-6 {no free column fails} -body {
     ::pausize::tile::place_risers $tracks {} {} {1.0}
 } -returnCodes error -result {no free riser column for net 'b'}
 
+test tile-risers-7 {a plain net keeps the guard distance from a quiet one} -body {
+    set tracks [channels {row row row} {q {9.9 10.1} b {10.3 10.5}} {q {9.9 10.1} b {10.3 10.5}} {q {9.9 10.1}}]
+    ::pausize::tile::place_risers $tracks {} {} {7.0 10.0 12.95 13.05} {q}
+} -result {q 10.0 b 13.05}
+
+test tile-risers-8 {a noisy net keeps the wider guard from a quiet one that chose first} -body {
+    set tracks [channels {row row row} {q {9.9 10.1} n {10.3 10.5}} {q {9.9 10.1} n {10.3 10.5}} {q {9.9 10.1}}]
+    ::pausize::tile::place_risers $tracks {} {} {10.0 13.05 15.95 16.05} {q} {n}
+} -result {q 10.0 n 16.05}
+
+test tile-risers-9 {a quiet net keeps the wider guard from a noisy one that chose first} -body {
+    set tracks [channels {row row row} {n {9.9 10.1} q {10.3 10.5}} {n {9.9 10.1} q {10.3 10.5}} {n {9.9 10.1}}]
+    ::pausize::tile::place_risers $tracks {} {} {10.0 13.05 15.95 16.05} {q} {n}
+} -result {n 10.0 q 16.05}
+
+test tile-risers-10 {two plain nets need only the riser spacing} -body {
+    set tracks [channels {row row row} {a {9.9 10.1} b {10.3 10.5}} {a {9.9 10.1} b {10.3 10.5}} {a {9.9 10.1}}]
+    ::pausize::tile::place_risers $tracks {} {} {10.0 10.85 10.95} {q} {n}
+} -result {a 10.0 b 10.95}
+
+test tile-tracks-1 {a quiet net in the middle of a channel has an empty track each side} -body {
+    ::pausize::tile::track_count {a q b} {q}
+} -result 5
+
+test tile-tracks-2 {a quiet net first, and two quiet nets in a row, share their empty tracks} -body {
+    list [::pausize::tile::track_count {q a} {q}] [::pausize::tile::track_count {q r} {q r}] \
+        [::pausize::tile::track_count {a b} {q}] [::pausize::tile::track_count {} {q}]
+} -result {3 4 2 0}
+
+test tile-caps-10 {decoupling units take ring places row by row and the rest stay dummies} -body {
+    set decoupled [dict set record caps cdx {units 7}]
+    set layout [::pausize::integrator::capacitors $decoupled]
+    list [lindex $layout 0] [lrange [lindex $layout 1] 0 0] [lrange [lindex $layout 1] end end] \
+        [lrange [lindex $layout 2] 0 0] [llength [lsearch -all [join $layout] cdx]]
+} -result {{cdx cdx cdx cdx cdx cdx} cdx dummy dummy 7}
+
+test tile-caps-11 {more decoupling units than ring places fail} -body {
+    ::pausize::integrator::capacitors [dict set record caps cdx {units 25}]
+} -returnCodes error -result {the ring of 48 capacitor places has no room left for cdx}
+
 cleanupTests

@@ -48,7 +48,6 @@ Vphi2 phi2 0 pulse(0 {vdd} 50n 0.5n 0.5n 46.5n 100n)
 Vphi2n phi2_n 0 pulse({vdd} 0 50n 0.5n 0.5n 46.5n 100n)
 Vphi2d phi2d 0 pulse(0 {vdd} 50n 0.5n 0.5n 47.5n 100n)
 Vphi2dn phi2d_n 0 pulse({vdd} 0 50n 0.5n 0.5n 47.5n 100n)
-Vphi2b phi2b 0 pulse(0 {vdd} 50n 0.5n 0.5n 13.5n 100n)
 Vrst rst 0 pulse({vdd} 0 30n 0.5n 0.5n 69.5n 100n)
 Vpd pd 0 0
 
@@ -56,7 +55,7 @@ Vpd pd 0 0
 Vdaca daca 0 pwl(0 0 205n 0 205.5n {vdd})
 Vdacb dacb 0 pwl(0 0 105n 0 105.5n {vdd} 205n {vdd} 205.5n 0 305n 0 305.5n {vdd})
 
-xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst
+xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst
 + pd vout integrator
 Cnext vout 0 0.25p
 

@@ -26,14 +26,24 @@ Vphi2 phi2 0 0
 Vphi2n phi2_n 0 {vdd}
 Vphi2d phi2d 0 0
 Vphi2dn phi2d_n 0 {vdd}
-Vphi2b phi2b 0 0
 Vdaca daca 0 {vdd}
 Vdacb dacb 0 0
 Vrst rst 0 0
 Vpd pd 0 0
 
-xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst pd vout integrator
+xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst pd vout integrator
 Cnext vout 0 0.25p
+
+* DC paths of the held bias lines
+*
+* Each bias line floats through phase 2 on its decoupling capacitor, at the
+* level its branch gave it in phase 1. With phi1 low, the operating point of
+* the phase 2 network would leave the lines to the leakage of the off
+* devices, so each is tied to its branch through 10 MOhm, which is open at
+* the frequencies of the sweep.
+Rheldn xdut.vbn xdut.vbr 10meg
+Rheldnc xdut.vbnc xdut.vbncr 10meg
+Rheldpc xdut.vbpc xdut.vbpr 10meg
 
 * DC-only loop that holds the output at the target level
 *

@@ -9,9 +9,11 @@ namespace eval ::pausize::integrator {
         vout_mid 1.8 \
         vout_high 2.3 \
         ibias 2e-6 \
-        itail 40e-6 \
-        iboost 40e-6 \
-        gmid_input 15.0 \
+        itail_hold 8e-6 \
+        itail_bank 44e-6 \
+        itail_cascode 40e-6 \
+        phase2_duty 0.47 \
+        gmid_input 16.2 \
         gmid_tail 12.0 \
         gmid_ncascode 15.0 \
         gmid_pcascode 12.0 \
@@ -22,8 +24,14 @@ namespace eval ::pausize::integrator {
         cap_grow_um 0.15 \
         cs_pF 1.0 \
         cap_units_half 6 \
+        cap_units_decouple 8 \
         cload_pF 0.25 \
         cwiring_pF 0.1 \
+        cwiring_vsum_pF 0.15 \
+        step_V 1.0 \
+        settle_band_V 1e-3 \
+        settle_limit_ns 45.0 \
+        settle_margin 0.1 \
     ]
 
     # Transmission gates as nets, gate signals, switched capacitor and signal
@@ -39,7 +47,7 @@ namespace eval ::pausize::integrator {
         s5b {cbb vrefn selnb selnb_n csb {0.3 3.0}} \
     ]
     variable ports {vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n
-        phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst pd vout}
+        phi2 phi2_n phi2d phi2d_n daca dacb rst pd vout}
     variable limits [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
         signoff integrator.limits.toml]
 }
@@ -48,18 +56,17 @@ proc ::pausize::integrator::choose {} {
     variable targets
     variable gates
     set record [dict create devices [dict create]]
-    set itail [dict get $targets itail]
-    set half [expr {$itail / 2.0}]
+    set ibias [dict get $targets ibias]
+    set half [expr {[dict get $targets itail_cascode] / 2.0}]
+    set phase2 [expr {[dict get $targets itail_hold] + [dict get $targets itail_bank]}]
 
-    # Tail and reference mirror
-    set tail_unit [expr {$itail / [density n2 [dict get $targets gmid_tail] 0.3 0]}]
-    set ratio [expr {int(round($itail / [dict get $targets ibias]))}]
-    set reference [expr {max(1, int(ceil($tail_unit / $ratio)))}]
-    set tail [expr {$reference * $ratio}]
-    set boost [expr {int(round($tail * [dict get $targets iboost] / $itail))}]
+    # Tail banks as multiples of the reference finger
+    set reference 1
+    set hold [expr {int(round([dict get $targets itail_hold] / $ibias))}]
+    set bank [expr {int(round([dict get $targets itail_bank] / $ibias))}]
 
-    # Input pair and cascodes
-    set input [fingers n1 $half [dict get $targets gmid_input] 0.6 0.3]
+    # Input pair at the phase 2 current, cascodes and mirror
+    set input [fingers n1 [expr {$phase2 / 2.0}] [dict get $targets gmid_input] 0.6 0.3]
     set ncascode [fingers n1 $half [dict get $targets gmid_ncascode] 0.4 0.9]
     set pcascode [fingers p1 $half [dict get $targets gmid_pcascode] 0.5 0.4]
     set mirror [fingers p2 $half [dict get $targets gmid_mirror] 0.4 0]
@@ -72,40 +79,73 @@ proc ::pausize::integrator::choose {} {
     device record m6 p1 $pcascode vout vbpc p2 bias
     device record m7 p2 $mirror p1 x vdd bias
     device record m8 p2 $mirror p2 x vdd bias
-    device record mtail n2 $tail tail vbn vss bias
-    device record mboost n2 $boost boost vbn vss boost
 
-    # Boost switch sized for a small drop at the boost current
-    set boost_switch [expr {max(2, int(ceil([dict get $targets iboost] / 10e-6)))}]
-    device record mbsw n05 $boost_switch tail phi2b boost switch
+    # Tail that follows the phases
+    #
+    # The bank joins the tail only while phi2 is high. Its switch sits in the
+    # drain, sized for a small drop at the bank current.
+    device record mtail n2 $hold tail vbn vss bias
+    device record mbank n2 $bank bank vbn vss bank
+    set bank_switch [expr {max(2, int(ceil([dict get $targets itail_bank] / 10e-6)))}]
+    device record mbanksw n05 $bank_switch tail phi2 bank switch
 
-    # Bias branches
-    device record mref n2 $reference vbn vbn vss bias
-    device record mpdsw n05 1 ibias pd_n vbn switch
-    device record mnb n2 $reference vbpc vbn vss bias
-    device record mpb p8 1 vbpc vbpc vdd bias
-    device record mpc p8 1 vbnc vbpc vdd bias
-    device record mnc1 n2 1 vbnc vbnc nmid bias
+    # Compensation of the tail's step
+    #
+    # When the bank switches on, the tail falls, and the input device's gate
+    # draws charge from the summing node that Ci must supply, about 12 mV at
+    # the output at tt. A device of a third of the pair's fingers, its gate
+    # on the summing node and its channel on the bank node, which rises by
+    # the tail voltage at the same edge, returns that charge at every corner.
+    set compensation [expr {max(1, int(round($input / 3.0)))}]
+    device record mcomp n1 $compensation bank vsum bank compensation
+
+    # Bias branches, each feeding its line through a switch
+    device record mref n2 $reference vbr vbr vss bias
+    device record mpdsw n05 1 ibias pd_n vbr switch
+    device record mnb n2 $reference vbpr vbr vss bias
+    device record mpb p8 1 vbpr vbpr vdd bias
+    device record mpc p8 1 vbncr vbpr vdd bias
+    device record mnc1 n2 1 vbncr vbncr nmid bias
     device record mnc2 n2 1 nmid nmid vss bias
 
-    # Power-down clamps and inverters
+    # Hold switches, open through phase 2
+    #
+    # Each bias line floats on its decoupling capacitor from the fall of phi1
+    # to its next rise. The kicks that the bank and the output steps give the
+    # lines then stay constant through phase 2 instead of decaying through
+    # the 2 uA branches, which had the output creep for about 100 ns.
+    device record mholdn n05 1 vbn phi1 vbr switch
+    device record mholdnc p05 1 vbnc phi1_n vbncr switch
+    device record mholdpc p05 1 vbpc phi1_n vbpr switch
+
+    # Power-down clamps and inverter
     device record mclvbn n05 1 vbn pd vss clamp
+    device record mclvbr n05 1 vbr pd vss clamp
     device record mclvbnc n05 1 vbnc pd vss clamp
+    device record mclvbncr n05 1 vbncr pd vss clamp
     device record mclvbpc p05 1 vbpc pd_n vdd clamp
+    device record mclvbpr p05 1 vbpr pd_n vdd clamp
     device record mclx p05 1 x pd_n vdd clamp
     device record mpdinvn n05 1 pd_n pd vss logic
     device record mpdinvp p05 1 pd_n pd vdd logic
 
     # DAC selects, gated by phi2d so that no code joins vrefp to vrefn
     #
-    # Each switch's NMOS gate comes from a NOR of the complements and its PMOS
-    # gate from a NAND of the true signals, so both edges pass one gate.
+    # Each select passes phi2d or phi2d_n through a transmission gate while
+    # its code is chosen and is held off by one device otherwise. The switch
+    # gates are then charged from the clock lines like those of the sampling
+    # switches. daca and dacb may change only while phi2d is low.
     foreach half {a b} {
         inverter record inv$half dac${half}_n dac$half
-        logic_gate record nandp$half nand selp${half}_n phi2d dac$half
-        logic_gate record norp$half nor selp$half phi2d_n dac${half}_n
-        logic_gate record nandn$half nand seln${half}_n phi2d dac${half}_n
-        logic_gate record norn$half nor seln$half phi2d_n dac$half
+        foreach {select code other} [list selp$half dac$half dac${half}_n \
+                seln$half dac${half}_n dac$half] {
+            device record ${select}_tn n05 1 $select $code phi2d logic
+            device record ${select}_tp p05 1 $select $other phi2d logic
+            device record ${select}_off n05 1 $select $other vss logic
+            device record ${select}_n_tn n05 1 ${select}_n $code phi2d_n logic
+            device record ${select}_n_tp p05 1 ${select}_n $other phi2d_n logic
+            device record ${select}_n_off p05 1 ${select}_n $code vdd logic
+        }
     }
 
     # Capacitors from unit MiM squares, two equal halves of Cs and Ci
@@ -121,6 +161,12 @@ proc ::pausize::integrator::choose {} {
     dict set record caps csa [dict create top ct bottom cba units $units]
     dict set record caps csb [dict create top ct bottom cbb units $units]
     dict set record caps ci [dict create top vsum bottom vout units [expr {2 * $units}]]
+
+    # Decoupling of the held bias lines, in the places of the array's dummies
+    set decouple [dict get $targets cap_units_decouple]
+    dict set record caps cdvbn [dict create top vbn bottom vss units $decouple]
+    dict set record caps cdvbnc [dict create top vbnc bottom vss units $decouple]
+    dict set record caps cdvbpc [dict create top vbpc bottom vdd units $decouple]
     dict set record cap_unit [dict create side $side fF $unit_fF]
     set farads [dict create \
         cs [expr {2 * $units * $unit_fF * 1e-15}] \
@@ -146,8 +192,12 @@ proc ::pausize::integrator::choose {} {
             ron $resistance tau $tau corner $corner level $level]
     }
 
-    # Reset switch, NMOS only because both ends sit near vcm
+    # Reset switches, NMOS only because every end sits near vcm
+    #
+    # The output is pulled to vcm as well as shorted to the summing node,
+    # because the phase 1 tail current cannot slew it back by 1 V in reset.
     device record mrst n05 2 vout rst vsum switch
+    device record mrstout n05 2 vout rst vcm switch
     return $record
 }
 
@@ -183,19 +233,50 @@ proc ::pausize::integrator::solve_bias {record corner} {
         if {abs($vbnc_next - $vbnc) < 1e-6} break
         set vbnc $vbnc_next
     }
-    return [dict create vbn $vbn vbpc $vbpc vbnc $vbnc nmid $nmid \
-        id_ref $ibias id_pb $id_pb id_nc $id_nc]
+    return [dict create vbn $vbn vbr $vbn vbpc $vbpc vbpr $vbpc vbnc $vbnc vbncr $vbnc \
+        nmid $nmid id_ref $ibias id_pb $id_pb id_nc $id_nc]
 }
 
-# Solve the OTA at one corner with the output at vout
-proc ::pausize::integrator::solve_ota {record corner bias vout} {
+# Rise of the held vbn line when the bank switches on
+#
+# The bank's gate holds more charge with its drain at the source, as it is
+# while off, than in saturation at the tail voltage. The difference, the
+# integral of cgg over the gate voltage at the two drain voltages, lands on
+# the floating line. The drain overlap's share is left out, so the rise errs
+# low.
+proc ::pausize::integrator::bank_kick {record corner vbn tail} {
+    set steps 40
+    set charge 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set vgs [expr {$vbn * ($i + 0.5) / $steps}]
+        set off [dict get [::pausize::table::at $corner n2 $vgs 0.025 0] cgg]
+        set on [dict get [::pausize::table::at $corner n2 $vgs $tail 0] cgg]
+        set charge [expr {$charge + ($off - $on) * $vbn / $steps}]
+    }
+    set devices [dict get $record devices]
+    set line 0.0
+    foreach name {mtail mbank} {
+        set point [::pausize::table::at $corner n2 $vbn $tail 0]
+        set line [expr {$line + [dict get $devices $name fingers] * [dict get $point cgg]}]
+    }
+    set unit [expr {1e-15 * [dict get $record cap_unit fF] * [cap_factor $corner]}]
+    set line [expr {$line + [dict get $record caps cdvbn units] * $unit}]
+    return [expr {[dict get $devices mbank fingers] * $charge / $line}]
+}
+
+# Solve the OTA at one corner with the output at vout, in phase 1 or 2
+#
+# In phase 2 the bank adds its current at the tail voltage, with vbn raised
+# by the bank's kick unless kick is 0, as in a DC operating point.
+proc ::pausize::integrator::solve_ota {record corner bias vout {phase 1} {kick 1}} {
     variable targets
     set vdd [dict get $targets vdd]
     set vcm [dict get $targets vcm]
     set devices [dict get $record devices]
-    foreach name {m1 m3 m5 m7 mtail} {
+    foreach name {m1 m3 m5 m7 mtail mbank} {
         set f($name) [dict get $devices $name fingers]
     }
+    set tail_fingers [expr {$phase == 2 ? $f(mtail) + $f(mbank) : $f(mtail)}]
     set vbn [dict get $bias vbn]
     set vbnc [dict get $bias vbnc]
     set vbpc [dict get $bias vbpc]
@@ -208,7 +289,8 @@ proc ::pausize::integrator::solve_ota {record corner bias vout} {
     set vn_out 0.9
     set p_out 2.9
     for {set i 0} {$i < 60} {incr i} {
-        set itail [expr {$f(mtail) * [dict get [::pausize::table::at $corner n2 $vbn $tail 0] id]}]
+        set gate [expr {$phase == 2 && $kick ? $vbn + [bank_kick $record $corner $vbn $tail] : $vbn}]
+        set itail [expr {$tail_fingers * [dict get [::pausize::table::at $corner n2 $gate $tail 0] id]}]
         set id [expr {$itail / 2.0}]
         set tail_next [expr {$vcm - [vgs $corner n1 $f(m1) $id [expr {$n - $tail}] $tail]}]
         set n [expr {$vbnc - [vgs $corner n1 $f(m3) $id [expr {max(0.0, $x - $n)}] $n]}]
@@ -220,7 +302,7 @@ proc ::pausize::integrator::solve_ota {record corner bias vout} {
         set tail [expr {0.5 * ($tail + $tail_next)}]
     }
     return [dict create tail $tail n1 $n n2 $vn_out x $x p1 $p p2 $p_out \
-        itail $itail vout $vout]
+        itail $itail vout $vout vbn_held $gate]
 }
 
 # Terminal voltages of every biased device at one corner, as magnitudes
@@ -233,7 +315,7 @@ proc ::pausize::integrator::terminals {record bias ota} {
     dict set nodes vss 0.0
     dict set nodes vcm $vcm
     dict set nodes vsum $vcm
-    dict set nodes boost 0.0
+    dict set nodes bank 0.0
 
     set result [dict create]
     dict for {name device} [dict get $record devices] {
@@ -276,7 +358,62 @@ proc ::pausize::integrator::predict {record corner} {
     return [dict create nodes [dict merge $bias $ota] devices $predictions]
 }
 
+# Settling of a 1 V step in phase 2 at one corner
+#
+# The summing node first jumps by the step times Cs over the capacitance on
+# it, and Ci carries that jump to the output the wrong way. The output then
+# slews at the phase 2 tail current until the pair's input is within its
+# linear range, I/gm, and settles with the closed-loop time constant from
+# there to the band. The MiM capacitors are taken at the corner's setting.
+# The unity-gain frequency is given with and without the kick of vbn, the
+# latter for the openloop bench, whose operating point has no kick.
+proc ::pausize::integrator::settling {record corner bias} {
+    variable targets
+    set vcm [dict get $targets vcm]
+    set fingers [dict get $record devices m2 fingers]
+    foreach kick {0 1} {
+        set ota [solve_ota $record $corner $bias [dict get $targets vout_mid] 2 $kick]
+        set tail [dict get $ota tail]
+        set point [::pausize::table::at $corner n1 [expr {$vcm - $tail}] \
+            [expr {[dict get $ota n2] - $tail}] $tail]
+        set gm($kick) [expr {$fingers * [dict get $point gm]}]
+    }
+    set gm1 $gm(1)
+    set input [expr {$fingers * [dict get $point cgg]}]
+    set itail [dict get $ota itail]
+
+    # Feedback factor and load
+    set unit [expr {1e-15 * [dict get $record cap_unit fF] * [cap_factor $corner]}]
+    set cs [expr {([dict get $record caps csa units] + [dict get $record caps csb units]) * $unit}]
+    set ci [expr {[dict get $record caps ci units] * $unit}]
+    set summing [expr {$cs + $input + 1e-12 * [dict get $targets cwiring_vsum_pF]}]
+    set beta [expr {$ci / ($ci + $summing)}]
+    set outside [expr {1e-12 * ([dict get $targets cload_pF] + [dict get $targets cwiring_pF])}]
+    set cload [expr {$outside + $ci * $summing / ($ci + $summing)}]
+
+    # Slewing, then linear settling to the band
+    set step [dict get $targets step_V]
+    set jump [expr {$step * $cs / ($ci + $summing)}]
+    set wrong [expr {$jump * $ci / ($ci + $outside)}]
+    set linear [expr {$itail / $gm1 / $beta}]
+    set slew_rate [expr {$itail / $cload}]
+    set slewing [expr {max(0.0, $step + $wrong - $linear) / $slew_rate}]
+    set tau [expr {$cload / ($beta * $gm1)}]
+    set band [dict get $targets settle_band_V]
+    set settling [expr {$tau * log(max(1.0, min($linear, $step) / $band))}]
+    return [dict create gm1_phase2_us [expr {1e6 * $gm1}] itail_phase2_ua [expr {1e6 * $itail}] \
+        beta $beta cload_phase2_pf [expr {1e12 * $cload}] \
+        ugf_hz [expr {$gm1 / (2 * acos(-1) * $cload)}] \
+        ugf_static_hz [expr {$gm(0) / (2 * acos(-1) * $cload)}] tau_ns [expr {1e9 * $tau}] \
+        t_slew_ns [expr {1e9 * $slewing}] t_linear_ns [expr {1e9 * $settling}] \
+        t_settle_ns [expr {1e9 * ($slewing + $settling)}]]
+}
+
 # Figures of the OTA at one corner
+#
+# The gain is that of phase 1, at the lower tail current. The mean current
+# counts the reference, both bias branches, the tail and the bank for the
+# part of the cycle that phi2 is high.
 proc ::pausize::integrator::figures {record corner prediction} {
     variable targets
     set devices [dict get $prediction devices]
@@ -287,19 +424,34 @@ proc ::pausize::integrator::figures {record corner prediction} {
         / [dict get $devices m6 gm]}]
     set gain [expr {$gm1 / ($gds_n + $gds_p)}]
 
-    # Phase 2 load: next stage, Ci in series with Cs and the input, wiring
-    set unit [expr {1e-15 * [dict get $record cap_unit fF]}]
-    set cs [expr {([dict get $record caps csa units] + [dict get $record caps csb units]) * $unit}]
-    set ci [expr {[dict get $record caps ci units] * $unit}]
-    set input [dict get $devices m2 cgg]
-    set series [expr {$ci * ($cs + $input) / ($ci + $cs + $input)}]
-    set cload [expr {1e-12 * ([dict get $targets cload_pF] + [dict get $targets cwiring_pF]) + $series}]
-    set ugf [expr {$gm1 / (2 * acos(-1) * $cload)}]
-    set current [expr {[dict get $prediction nodes itail] + [dict get $prediction nodes id_ref] \
-        + [dict get $prediction nodes id_pb] + [dict get $prediction nodes id_nc]}]
-    return [dict create gain_db [expr {20 * log10($gain)}] ugf_hz $ugf \
-        gm1_us [expr {1e6 * $gm1}] i_static_ua [expr {1e6 * $current}] \
-        cload_pf [expr {1e12 * $cload}]]
+    # Phase 2 settling and the mean current
+    set nodes [dict get $prediction nodes]
+    set result [settling $record $corner $nodes]
+    set static [expr {[dict get $nodes itail] + [dict get $nodes id_ref] \
+        + [dict get $nodes id_pb] + [dict get $nodes id_nc]}]
+    set bank [expr {1e-6 * [dict get $result itail_phase2_ua] - [dict get $nodes itail]}]
+    set mean [expr {$static + [dict get $targets phase2_duty] * $bank}]
+    dict set result gain_db [expr {20 * log10($gain)}]
+    dict set result gm1_us [expr {1e6 * $gm1}]
+    dict set result i_static_ua [expr {1e6 * $static}]
+    dict set result i_mean_ua [expr {1e6 * $mean}]
+    return $result
+}
+
+# Check the settling margin at the worst corner
+proc ::pausize::integrator::margin {record} {
+    variable targets
+    set limit [expr {[dict get $targets settle_limit_ns] * (1.0 - [dict get $targets settle_margin])}]
+    set worst {}
+    set longest -1.0
+    dict for {corner data} [dict get $record corners] {
+        set time [dict get $data figures t_settle_ns]
+        if {$time > $longest} {
+            set longest $time
+            set worst $corner
+        }
+    }
+    return [dict create corner $worst t_settle_ns $longest limit_ns $limit kept [expr {$longest <= $limit}]]
 }
 
 # Size the integrator and predict it at every corner
@@ -313,6 +465,7 @@ proc ::pausize::integrator::size {} {
     }
     dict set record left_out [lsort [dict keys [dict filter [dict get $record devices] \
         script {name device} {expr {[dict get $device role] ne "bias"}}]]]
+    dict set record margin [margin $record]
     return $record
 }
 
@@ -359,12 +512,20 @@ proc ::pausize::integrator::report {record} {
 
 # Summarise the figures at every corner
 proc ::pausize::integrator::summary {record} {
-    set lines [list [format "%-9s %9s %9s %9s %9s %9s" corner "gain dB" "gm1 uS" "load pF" "ugf MHz" "I uA"]]
+    set lines [list [format "%-9s %8s %8s %8s %8s %8s %8s %8s %8s %8s" corner "gain dB" \
+        "gm1 uS" "load pF" "ugf MHz" "slew ns" "lin ns" "settle" "I1 uA" "mean uA"]]
     dict for {corner data} [dict get $record corners] {
         set figures [dict get $data figures]
-        lappend lines [format "%-9s %9.1f %9.1f %9.3f %9.1f %9.1f" $corner \
-            [dict get $figures gain_db] [dict get $figures gm1_us] [dict get $figures cload_pf] \
-            [expr {[dict get $figures ugf_hz] / 1e6}] [dict get $figures i_static_ua]]
+        lappend lines [format "%-9s %8.1f %8.1f %8.3f %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f" $corner \
+            [dict get $figures gain_db] [dict get $figures gm1_phase2_us] \
+            [dict get $figures cload_phase2_pf] [expr {[dict get $figures ugf_hz] / 1e6}] \
+            [dict get $figures t_slew_ns] [dict get $figures t_linear_ns] \
+            [dict get $figures t_settle_ns] [dict get $figures i_static_ua] \
+            [dict get $figures i_mean_ua]]
     }
+    set margin [dict get $record margin]
+    lappend lines [format "settling at %s %.1f ns against %.1f ns (45 ns less 10 %%): %s" \
+        [dict get $margin corner] [dict get $margin t_settle_ns] [dict get $margin limit_ns] \
+        [expr {[dict get $margin kept] ? "margin kept" : "margin missed"}]]
     return "[join $lines \n]\n"
 }

@@ -4,6 +4,11 @@ namespace eval ::pausize::integrator {
     namespace path [linsert [namespace path] end ::pausize::tile]
     variable cap_columns 4
     variable cap_gap 1.7
+
+    # Nets that keep other tracks and risers at a distance, because what
+    # couples into them lands on Ci, and the nets that swing the most
+    variable quiet {vsum ct vout}
+    variable noisy_pattern {^(phi|sel|dac|rst|pd|vin)}
 }
 
 # Assign the capacitor units, inside a ring of dummies
@@ -46,12 +51,32 @@ proc ::pausize::integrator::capacitors {record} {
         lappend layout [list dummy {*}$line dummy]
     }
     lappend layout [lrepeat [expr {$columns + 2}] dummy]
+
+    # Give ring places to the decoupling capacitors, row by row
+    set places {}
+    foreach row [lsearch -all $layout *] {
+        foreach column [lsearch -all -exact [lindex $layout $row] dummy] {
+            lappend places [list $row $column]
+        }
+    }
+    dict for {name cap} [dict get $record caps] {
+        if {$name in {csa csb ci}} continue
+        for {set i 0} {$i < [dict get $cap units]} {incr i} {
+            if {![llength $places]} {
+                error "the ring of [llength [join $layout]] capacitor places has no room left for $name"
+            }
+            set places [lassign $places place]
+            lset layout {*}$place $name
+        }
+    }
     return $layout
 }
 
 # Tile the integrator from its design record
 proc ::pausize::integrator::tile {record out_dir} {
     variable cap_gap
+    variable quiet
+    variable noisy_pattern
     set side [dict get $record cap_unit side]
     set cap_pitch [expr {$side + $cap_gap}]
 
@@ -66,8 +91,8 @@ proc ::pausize::integrator::tile {record out_dir} {
     # Device rows, bottom to top
     set devices [dict get $record devices]
     set groups [list \
-        n [expand $record {mref mnb mnc1 mnc2 mtail mboost}] \
-        n [interdigitate $record m1 m2] \
+        n [expand $record {mref mnb mnc1 mnc2 mtail mbank}] \
+        n [concat [interdigitate $record m1 m2] [expand $record mcomp]] \
         n [interdigitate $record m3 m4] \
         n [expand $record [lsort [dict keys [dict filter $devices \
             script {name device} {expr {[dict get $device unit] eq "n05"}}]]]] \
@@ -83,7 +108,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach tokens_row [fold $tokens $record] {
             set drawn [row $record $type $tokens_row $y]
             set channel_y [expr {[dict get $drawn top] + 0.8}]
-            set channel [channel [dict get $drawn pins] $channel_y up]
+            set channel [channel [dict get $drawn pins] $channel_y up $quiet]
             dict set channel kind row
             lappend channels $channel
             set right [expr {max($right, [dict get $drawn right])}]
@@ -109,7 +134,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach pin $pins {
             if {[lindex $pin 0] ni $used} {lappend used [lindex $pin 0]}
         }
-        set depth [expr {[llength $used] * 0.8}]
+        set depth [expr {[track_count $used $quiet] * $::pausize::tile::track_pitch}]
         set unit_y [expr {$y + $depth + 2.3}]
         set placed {}
         foreach pin $pins {
@@ -120,7 +145,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach column [lsearch -all $line *] {
             place cap_unit [expr {$x0 + $column * $cap_pitch}] $unit_y
         }
-        set channel [channel $placed [expr {$unit_y - 2.3}] down]
+        set channel [channel $placed [expr {$unit_y - 2.3}] down $quiet]
         dict set channel kind cap
         lappend channels $channel
         set right [expr {max($right, $x0 + [llength $line] * $cap_pitch)}]
@@ -129,15 +154,27 @@ proc ::pausize::integrator::tile {record out_dir} {
 
     # Risers near the pins of each net; capacitor nets pass between the units
     set ports [dict get $record ports]
+    #
+    # Each gap between capacitor columns holds two risers, each 0.4 um from
+    # the wide met4 of the units beside it. The summing node, the top plate
+    # of Cs and the output keep a gap each, because a riser beside them
+    # through the array adds to Ci or Cs.
     set gaps {}
+    set offset [expr {$::pausize::tile::riser_spacing / 2.0}]
     for {set column 0} {$column <= [llength [lindex $layout 0]]} {incr column} {
-        lappend gaps [expr {$x0 + $column * $cap_pitch - $cap_gap / 2.0}]
+        set middle [expr {$x0 + $column * $cap_pitch - $cap_gap / 2.0}]
+        lappend gaps [expr {$middle - $offset}] [expr {$middle + $offset}]
     }
     set columns {}
     for {set x 1.0} {$x < $right + 20.0} {set x [expr {$x + $::pausize::tile::riser_pitch}]} {
         lappend columns $x
     }
-    set risers [place_risers $channels $ports $gaps $columns]
+    set names {}
+    foreach channel $channels {
+        lappend names {*}[dict keys [dict get $channel tracks]]
+    }
+    set noisy [lsearch -all -inline -regexp [lsort -unique $names] $noisy_pattern]
+    set risers [place_risers $channels $ports $gaps $columns $quiet $noisy]
     foreach port $ports {
         if {![dict exists $risers $port]} {
             error "port '$port' is not connected to any device"
@@ -145,7 +182,7 @@ proc ::pausize::integrator::tile {record out_dir} {
     }
     set right [expr {max($right, [tcl::mathfunc::max {*}[dict values $risers]])}]
     draw_tracks $channels $risers
-    draw_risers $channels $risers $ports {vsum}
+    draw_risers $channels $risers $ports {vsum vbn vbr vbnc vbncr vbpc vbpr}
 
     # Write the layout
     file mkdir $out_dir

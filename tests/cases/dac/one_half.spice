@@ -2,7 +2,7 @@
 .subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
 C1 c0 c1 {2e-15*w*l}
 .ends
-.subckt integrator vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst pd vout
+.subckt integrator vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst pd vout
 .model clocked sw vt=1.65 vh=0.1 ron=100 roff=1e12
 .model inverted sw vt=-1.65 vh=0.1 ron=100 roff=1e12
 S1 ct vcm phi1 vss clocked

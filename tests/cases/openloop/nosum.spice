@@ -1,7 +1,13 @@
 * integrator stub whose summing node is sum, not vsum
-.subckt integrator vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n phi2b daca dacb rst pd vout
+.subckt integrator vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst pd vout
 Vsum sum vss 1.3
 Rbias ibias vss 100k
+Rvbn vbn vss 1g
+Rvbr vbr vss 1g
+Rvbnc vbnc vss 1g
+Rvbncr vbncr vss 1g
+Rvbpc vbpc vss 1g
+Rvbpr vbpr vss 1g
 Bgain raw vss v = pwl(v(vcm)-v(sum), -2,-0.5, -1.8e-4,0, 1.5e-4,3.3, 2,3.8)
 Rpole raw slow 1k
 Cpole slow vss 79.6n

@@ -99,11 +99,22 @@ NAME` finds a block by its folder, so adding a block touches no other block.
 
 ## Integrator
 
+The OTA is a telescopic cascode with an NMOS input pair and a cascoded PMOS mirror. Its tail follows the phases:
+about 8 uA flows while the integrator only holds its output, and a bank of 22 tail fingers joins through a switch
+while `phi2` is high, for about 80 uA in phase 2. Each bias line (`vbn`, `vbnc`, `vbpc`) is fed from its 2 uA branch
+through a switch that opens while `phi1` is low, and floats on eight MiM units of decoupling from the ring of the
+capacitor array. The kicks that the bank and the output steps give the lines then stay constant through phase 2
+instead of decaying with a 100 ns time constant, which had the output creep out of its 1 mV band. When the bank
+switches on, it lifts the held `vbn` line by about 70 mV, which raises the phase 2 current above the mirror ratio.
+`doc/settling.md` compares this tail with a tail boost and lists the figures.
+
 The sampling capacitor is split into two halves, Csa and Csb, with a common top plate. Both halves sample `vin`
 in phase 1. In phase 2 each half goes to `vrefp` while its select (`daca` or `dacb`) is high and to `vrefn` while it
 is low, so the two selects give the three DAC levels of the loop, with two codes for the middle level. Each
-reference switch is driven by a NAND and a NOR of `phi2d` and its select, so a half reaches a reference only in
-phase 2 and no code joins `vrefp` to `vrefn`. Change the selects only while `phi2d` is low.
+reference switch's gates are driven through transmission gates from `phi2d` and `phi2d_n` while its code is chosen,
+and are held off otherwise. A half therefore reaches a reference only in phase 2, no code joins `vrefp` to `vrefn`,
+and the switch gates are charged from the clock lines, as those of the sampling switches are. Change the selects
+only while `phi2d` is low.
 
 | Code (`daca`, `dacb`) | Csa to | Csb to | Level |
 |---|---|---|---|
@@ -116,10 +127,12 @@ Every switch is a transmission gate sized so that its time constant with the cap
 1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
 switches' junctions.
 
-Opening the reset switch kicks the summing node by about 100 mV, and the OTA needs about 20 ns to recover (a probe
-of the `dac` bench at ff/85 C on the extracted layout of this release, with `v(xdut.vsum)` written out). End
-`rst` at least 20 ns before `phi2` rises, as the `dac` bench does, so that the first phase 2 of a conversion starts
-from a settled reset level.
+While `rst` is high, Ci is shorted and the output is pulled to `vcm`, because the 8 uA of phase 1 cannot slew the
+output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV, and the OTA
+needs most of 20 ns to recover at the phase 1 current. End `rst` at least 20 ns before `phi2` rises, as the `dac`
+bench does.
+
+The port `phi2b` of the first release, which switched the tail boost, is gone.
 
 ## Layout
 
@@ -140,6 +153,7 @@ The benches are run by the sign-off on the extracted netlist.
 | Bench | Figures |
 |---|---|
 | `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
+| `settle` (`blocks/integrator/settle.tcl`) | `t_settle_ns`, the later of the times at which the output last leaves the band of +/- 1 mV around its end value, after a 1 V step up and then down, each in a phase 2 held for 197 ns, timed from the 50 % point of `phi2`; `i_active_ua`, the mean `vdd` current over ten 10 MHz cycles of alternating steps; and `kick_vbn_mv`, `kick_vbnc_mv` and `kick_vbpc_mv`, the largest excursion of each bias line in phase 2 |
 | `dac` (`blocks/integrator/dac.tcl`) | `step_err_mv`, the worst error of the output step of the four DAC codes, each from reset, against Cs/Ci (vin - vref), with Csa, Csb and Ci read from the extracted netlist |
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
@@ -152,4 +166,5 @@ To run one bench while you design, use for example
 |---|---|
 | `doc/design_review.rst` | every review finding, its fix and the test or run that covers it |
 | `doc/loop_range.md` | the incremental loop and the first integrator's range in it |
+| `doc/settling.md` | the tail that follows the phases, the held bias lines and the settling figures |
 | `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |
