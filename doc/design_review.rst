@@ -72,7 +72,7 @@ Findings of the first review
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
      - ``settle.i_active_ua`` is the mean ``vdd`` current over ten 10 MHz cycles of alternating steps.
-     - ``settle`` bench, rows ``i_active`` (30 samples, worst 55.8 uA) and ``i_active_at_corners`` (worst 54.3 uA at
+     - ``settle`` bench, rows ``i_active`` (30 samples, worst 55.9 uA) and ``i_active_at_corners`` (worst 54.3 uA at
        ff/85 C). ``tests/size.test`` holds the sizing's phase-weighted mean current, 47.4 uA at tt, within 20 % of
        the bench's 53.3 uA.
    * - 9
@@ -84,8 +84,9 @@ Findings of the first review
      - The plan's benches would need 100 to 120 minutes of CI on 2 cores against 60.
      - serious
      - Simulated time is budgeted per bench, and CI prints the wall time of every step.
-     - ``.ci/run`` prints the time of ``make``, of the tests and of the sign-off. The bench budgets apply as the
-       transient benches are added.
+     - ``.ci/run`` prints the time of ``make``, of the tests and of the sign-off. The clean-clone run of the
+       settling work took 560 s on 2 cores, 372 s of it in the sign-off, where the ``settle`` bench's 33 runs took
+       12.4 s to 17.4 s each.
    * - 11
      - The column line driving Cs directly is kicked by 0.28 V and recovers too slowly.
      - serious
@@ -347,10 +348,10 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
        drew 0.03 uA in a probe of this work.
    * - S7
      - The bank's kick raises the held ``vbn`` and with it the phase 2 current, by an amount that varies with
-       mismatch. The active current spreads from 48.4 uA to 55.8 uA over the 30 samples.
+       mismatch. The active current spreads from 48.4 uA to 55.9 uA over the 30 samples.
      - minor
      - The sizing estimates the kick from the table's ``cgg`` and counts it in the phase 2 current and the mean
-       current. The margin to 60 uA is 4.2 uA in the worst sample.
+       current. The margin to 60 uA is 4.1 uA in the worst sample.
      - ``i_active`` in 30 samples. ``tests/size.test`` (mean current within 20 % of the bench).
    * - S8
      - The held lines float while ``phi1`` is low, so a DC operating point of the phase 2 network leaves them to
@@ -360,11 +361,12 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
        its sweep.
      - ``openloop`` at every corner.
    * - S9
-     - With its two transients the ``settle`` bench takes 18.3 s alone on one core, against the plan's 15 s.
+     - With its two transients the ``settle`` bench took 12.4 s to 17.4 s a run in the CI run on 2 cores, against
+       the plan's 15 s.
      - minor
      - The current run uses a 1 ns step, which moved the figure by 0.03 %. The steps keep 0.2 ns, since 0.5 ns moved
        the settling time by 0.12 ns and 1 ns by 0.74 ns.
-     - CI wall time of the sign-off, recorded at this landing.
+     - CI wall time of the sign-off, 372 s on 2 cores at this landing.
    * - S10
      - The power bench will stop the clocks in power-down, and the held lines then float or follow their branches
        according to the level at which ``phi1`` stops.
@@ -372,6 +374,15 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
      - Every line and every branch node has its own clamp, so either state is clamped.
      - Not covered yet. The ``power`` bench is later work (pending rows ``integrator:spec:i_off`` and
        ``integrator:spec:wake``).
+   * - S11
+     - Each held line charges only through its 2 uA branch, only while ``phi1`` is high, and into its decoupling.
+       In a probe of the extracted layout at tt, with ``pd`` falling at 0.1 us and the clocks running, ``vbn``
+       reached its level after about 1.1 us, ``vbpc`` after about 2.1 us, and ``vbnc`` was still about 75 mV low at 3.1 us,
+       against a wake-up row of 2 us.
+     - serious
+     - None yet. The noise and power-down work must shorten the wake-up, for example with a start-up path that
+       charges the lines while they are far from their levels, before the ``power`` bench can pass.
+     - Not covered yet. Pending row ``integrator:spec:wake`` names this finding.
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

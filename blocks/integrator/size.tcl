@@ -14,7 +14,6 @@ namespace eval ::pausize::integrator {
         itail_cascode 40e-6 \
         phase2_duty 0.47 \
         gmid_input 16.2 \
-        gmid_tail 12.0 \
         gmid_ncascode 15.0 \
         gmid_pcascode 12.0 \
         gmid_mirror 11.0 \
@@ -254,11 +253,9 @@ proc ::pausize::integrator::bank_kick {record corner vbn tail} {
         set charge [expr {$charge + ($off - $on) * $vbn / $steps}]
     }
     set devices [dict get $record devices]
-    set line 0.0
-    foreach name {mtail mbank} {
-        set point [::pausize::table::at $corner n2 $vbn $tail 0]
-        set line [expr {$line + [dict get $devices $name fingers] * [dict get $point cgg]}]
-    }
+    set point [::pausize::table::at $corner n2 $vbn $tail 0]
+    set fingers [expr {[dict get $devices mtail fingers] + [dict get $devices mbank fingers]}]
+    set line [expr {$fingers * [dict get $point cgg]}]
     set unit [expr {1e-15 * [dict get $record cap_unit fF] * [cap_factor $corner]}]
     set line [expr {$line + [dict get $record caps cdvbn units] * $unit}]
     return [expr {[dict get $devices mbank fingers] * $charge / $line}]

@@ -153,12 +153,12 @@ proc ::pausize::integrator::tile {record out_dir} {
     }
 
     # Risers near the pins of each net; capacitor nets pass between the units
-    set ports [dict get $record ports]
     #
     # Each gap between capacitor columns holds two risers, each 0.4 um from
     # the wide met4 of the units beside it. The summing node, the top plate
     # of Cs and the output keep a gap each, because a riser beside them
     # through the array adds to Ci or Cs.
+    set ports [dict get $record ports]
     set gaps {}
     set offset [expr {$::pausize::tile::riser_spacing / 2.0}]
     for {set column 0} {$column <= [llength [lindex $layout 0]]} {incr column} {

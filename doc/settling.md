@@ -1,9 +1,9 @@
 # Settling of the first integrator
 
 The integrator settles a 1 V step to 1 mV in 33.7 ns to 39.5 ns over the corners and in at most 39.3 ns over 30
-mismatch samples at tt, against 45 ns. It draws 51.5 uA to 54.3 uA over the corners and at most 55.8 uA over the
-samples, against 60 uA. Every figure in this document comes from the extracted layout in a whole `signoff run
-signoff/integrator.toml` of this design unless a run of its own is named.
+mismatch samples at tt, against 45 ns. It draws 51.5 uA to 54.3 uA over the corners and at most 55.9 uA over the
+samples, against 60 uA. Every figure in this document comes from the extracted layout in the sign-off of the
+clean-clone CI run of commit cdf4857 unless a run of its own is named.
 
 ## How the OTA gets its speed
 
@@ -37,7 +37,7 @@ capacitor array.
 | `vbpc` | 26.7 mV to 39.2 mV | 31.5 mV to 32.8 mV |
 
 The kick of `vbn` when the bank switches on is part of the design. It raises the phase 2 current from about 52 uA to
-about 80 uA, and it varies with mismatch, which spreads the active current over the samples from 48.4 uA to 55.8 uA.
+about 80 uA, and it varies with mismatch, which spreads the active current over the samples from 48.4 uA to 55.9 uA.
 
 ## What the tail step costs and how it is returned
 
@@ -62,6 +62,14 @@ of 27 mV to 57 mV at ff/85 C. The signed-off layout gives 4.2 mV to 5.9 mV, the 
 While `rst` is high, Ci is shorted and the output is pulled to `vcm` through a second switch. At 8 uA in phase 1 the
 OTA alone slewed the output back by only about 0.2 V in the 30 ns of reset, and the `dac` bench, which resets in
 every cycle, gave step errors of up to 94 mV at ff/85 C.
+
+## Wake-up
+
+The held lines are slow to charge after power-down. Each charges only through its 2 uA branch, only while `phi1`
+is high, and into its decoupling, and `vbnc` and `vbpc` wait for `vbn`. In a probe of the extracted layout at tt,
+with `pd` falling at 0.1 us and the clocks running, `vbn` reached its level after about 1.1 us, `vbpc` after about
+2.1 us, and `vbnc` was still about 75 mV low at 3.1 us. The wake-up row asks for 2 us, so the power-down work must
+add a start-up path before its `power` bench can pass (design review S11).
 
 ## Tail boost against the tail that follows the phases
 
@@ -126,6 +134,5 @@ feedback factor as it raises gm. That is about 30 ns, well over 20 ns.
 
 The `settle` bench runs one ngspice process with two transients: the steps for 500 ns at a 0.2 ns step and the
 current over 1.1 us at a 1 ns step. A run at a 0.1 ns step moved the settling times by 0.015 ns or less, and a run of
-the current at 0.2 ns moved it by 0.03 %. Alone on one core of this machine, a run at tt took 18.3 s, of which 3.3 s
-is model loading, against the plan's 15 s. In the whole sign-off run, eight at a time on 8 cores, the 33 runs took
-42 s to 64 s each.
+the current at 0.2 ns moved it by 0.03 %. In the CI run on 2 cores, two runs at a time, the 33 runs took 12.4 s to
+17.4 s each, 14.3 s in the median, against the plan's 15 s. Model loading takes about 3.3 s of that.
