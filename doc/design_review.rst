@@ -25,7 +25,8 @@ Findings of the first review
      - The boost bank of the plan, switched by ``phi2b``, was built and then replaced, because it disturbed the tail's
        bias line and set the tail back in the middle of settling (finding S1 below). The tail now follows the
        phases: 8 uA in phase 1 and about 80 uA while ``phi2`` is high.
-     - ``settle`` bench, rows ``settle`` (30 samples at tt, worst 39.3 ns) and ``settle_at_corners`` (worst 39.5 ns at
+     - ``settle`` bench in the CI run of commit cdf4857, rows ``settle`` (30 samples at tt, worst 39.3 ns) and
+       ``settle_at_corners`` (worst 39.5 ns at
        ss/-20 C, 33.7 ns at ff/85 C with cap low). The comparison with the boost is in ``doc/settling.md``, from
        ``blocks/integrator/tail_study.tcl``.
    * - 2
@@ -72,7 +73,8 @@ Findings of the first review
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
      - ``settle.i_active_ua`` is the mean ``vdd`` current over ten 10 MHz cycles of alternating steps.
-     - ``settle`` bench, rows ``i_active`` (30 samples, worst 55.9 uA) and ``i_active_at_corners`` (worst 54.3 uA at
+     - ``settle`` bench in the CI run of commit cdf4857, rows ``i_active`` (30 samples, worst 55.9 uA) and
+       ``i_active_at_corners`` (worst 54.3 uA at
        ff/85 C). ``tests/size.test`` holds the sizing's phase-weighted mean current, 47.4 uA at tt, within 20 % of
        the bench's 53.3 uA.
    * - 9
@@ -317,11 +319,12 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
      - ``settle`` rows. The bench prints each line's largest excursion.
    * - S3
      - The tail's step at the start of phase 2 draws charge from the summing node through the input device, so every
-       phase 2 ends 7 mV to 21 mV high, a step error of the ``dac`` bench.
+       phase 2 ends 7 mV to 21 mV high, a step error of the ``dac`` bench (the ``dac`` deck on the schematic with the
+       wiring of the first layout, a probe of this work).
      - serious
      - ``mcomp``, a third of the pair's fingers with its gate on the summing node and its channel on the bank node,
        returns that charge.
-     - ``dac_step`` at every corner (worst 5.9 mV at ff/85 C).
+     - ``dac_step`` at every corner (worst 5.9 mV at ff/85 C in the CI run of commit cdf4857).
    * - S4
      - At 8 uA in phase 1 the OTA cannot slew the output back by 1 V in reset, and the ``dac`` bench, which resets
        every cycle, gave step errors up to 94 mV.
@@ -330,7 +333,8 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
      - ``dac_step`` at every corner.
    * - S5
      - Risers of clocks, selects and the input beside the top plate of Cs and the summing node land their edges on
-       Ci. One layout gave step errors of 27 mV to 57 mV at ff/85 C.
+       Ci. One layout gave step errors of 27 mV to 57 mV at ff/85 C (``signoff sim`` of the ``dac`` bench on an
+       intermediate layout of this work).
      - serious
      - The tiler keeps every riser 3 um and every clock, select, reset, power-down and input riser 6 um from the
        quiet nets (``ct``, ``vsum``, ``vout``), gives those nets a gap of the capacitor array each, and leaves an
@@ -348,7 +352,7 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
        drew 0.03 uA in a probe of this work.
    * - S7
      - The bank's kick raises the held ``vbn`` and with it the phase 2 current, by an amount that varies with
-       mismatch. The active current spreads from 48.4 uA to 55.9 uA over the 30 samples.
+       mismatch. The active current spreads from 48.4 uA to 55.9 uA over the 30 samples (CI run of commit cdf4857).
      - minor
      - The sizing estimates the kick from the table's ``cgg`` and counts it in the phase 2 current and the mean
        current. The margin to 60 uA is 4.1 uA in the worst sample.
@@ -406,7 +410,7 @@ switching edge. The record gives that case as ``ugf_static_hz``: at tt, gm1 = 41
    * - ``signoff sim signoff/integrator.toml openloop --schematic --corner tt --samples 0``
      - 62.5 MHz
      - -15 %
-   * - ``openloop`` at tt in the whole sign-off run (extracted)
+   * - ``openloop`` at tt in the CI run of commit cdf4857 (extracted)
      - 50.4 MHz
      - -31 %
 

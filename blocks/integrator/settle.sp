@@ -56,7 +56,7 @@ Cnext vout 0 0.25p
 .control
 set num_threads=1
 
-* two steps, each in a phase 2 held for 200 ns
+* two steps, each in a phase 2 held for 197 ns
 set wr_vecnames
 set wr_singlescale
 tran 0.2n 500n

@@ -105,8 +105,9 @@ while `phi2` is high, for about 80 uA in phase 2. Each bias line (`vbn`, `vbnc`,
 through a switch that opens while `phi1` is low, and floats on eight MiM units of decoupling from the ring of the
 capacitor array. The kicks that the bank and the output steps give the lines then stay constant through phase 2
 instead of decaying with a 100 ns time constant, which had the output creep out of its 1 mV band. When the bank
-switches on, it lifts the held `vbn` line by about 70 mV, which raises the phase 2 current above the mirror ratio.
-`doc/settling.md` compares this tail with a tail boost and lists the figures.
+switches on, it lifts the held `vbn` line by about 70 mV (the `settle` bench at tt in the CI run of commit cdf4857),
+which raises the phase 2 current above the mirror ratio. `doc/settling.md` compares this tail with a tail boost and
+lists the figures with the runs that made them.
 
 The sampling capacitor is split into two halves, Csa and Csb, with a common top plate. Both halves sample `vin`
 in phase 1. In phase 2 each half goes to `vrefp` while its select (`daca` or `dacb`) is high and to `vrefn` while it
@@ -128,7 +129,8 @@ Every switch is a transmission gate sized so that its time constant with the cap
 switches' junctions.
 
 While `rst` is high, Ci is shorted and the output is pulled to `vcm`, because the 8 uA of phase 1 cannot slew the
-output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV, and the OTA
+output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV (a probe of the
+`dac` deck on an extracted layout of this work at tt, with `v(xdut.vsum)` written out), and the OTA
 needs most of 20 ns to recover at the phase 1 current. End `rst` at least 20 ns before `phi2` rises, as the `dac`
 bench does.
 
