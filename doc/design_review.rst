@@ -375,18 +375,152 @@ following. Each change was judged with the ``settle``, ``dac`` and ``openloop`` 
      - The power bench will stop the clocks in power-down, and the held lines then float or follow their branches
        according to the level at which ``phi1`` stops.
      - minor
-     - Every line and every branch node has its own clamp, so either state is clamped.
-     - Not covered yet. The ``power`` bench is later work (pending rows ``integrator:spec:i_off`` and
-       ``integrator:spec:wake``).
+     - Every line and every branch node has its own clamp, so either state is clamped. The start-up latch holds its
+       branches' switches closed in power-down, so every start-up node sits on a clamped line.
+     - ``power`` bench, which stops the clocks in phase 1, rows ``i_off`` and ``i_off_at_corners``. The run with the
+       clocks stopped in phase 2 (``phi1`` low) at every corner is recorded in ``doc/power.md``.
    * - S11
      - Each held line charges only through its 2 uA branch, only while ``phi1`` is high, and into its decoupling.
        In a probe of the extracted layout at tt, with ``pd`` falling at 0.1 us and the clocks running, ``vbn``
-       reached its level after about 1.1 us, ``vbpc`` after about 2.1 us, and ``vbnc`` was still about 75 mV low at 3.1 us,
-       against a wake-up row of 2 us.
+       reached its level after about 1.1 us, ``vbpc`` after about 2.1 us, and ``vbnc`` was still about 75 mV low at
+       3.1 us, against a wake-up row of 2 us.
      - serious
-     - None yet. The noise and power-down work must shorten the wake-up, for example with a start-up path that
-       charges the lines while they are far from their levels, before the ``power`` bench can pass.
-     - Not covered yet. Pending row ``integrator:spec:wake`` names this finding.
+     - Each line has a start-up branch that charges it at 16 uA to its reference's level in the reset that follows
+       a power-down (findings 28 and W1 to W3).
+     - ``power`` bench, rows ``wake`` (30 samples at tt) and ``wake_at_corners``. The lines' charging with ``rst``
+       held high is recorded in ``doc/power.md`` and compared with the sizing's estimate in
+       ``tests/power_sim.test``.
+
+Findings of the start-up review
+-------------------------------
+
+The start-up branches, the wake-up sequence, the noise and trust benches as changed for the held bias lines, the row
+at ss and 85 C and the CI budget were reviewed before this work. The findings are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Start-up branches mirrored from a reference node that is clamped at the fall of ``pd`` carry nothing, and a
+       line joined to its reference node while its start-up branch runs gains only load. The joined loop has a
+       gain of 8/9 and latches at a mirror error of 12.5 %.
+     - serious
+     - The hold switches have a second switch in series that opens while the start-up latch ``wake`` is high, so
+       each line is fed by its start-up branch alone. Each branch mirrors its line's reference branch at eight
+       times the current into eight times the diode fingers, through a diode node of its own that a transmission
+       gate joins to the line.
+     - ``power`` bench at every corner and in 30 samples, and the runs with ``rst`` held high at every corner,
+       recorded in ``doc/power.md`` with each line's level and the supply current. ``tests/size.test``
+       (``size-startup-1`` to ``size-startup-5``: the eightfold copies, the gates of the sources, no start-up node
+       on a reference node, the switches on ``wake``, and the latch's sequence). ``tests/power_sim.test`` (the
+       levels with ``rst`` held against the design record).
+   * - 29
+     - GBW taken as the unity-gain frequency, which the mirror node's pole holds to about 0.8 of the GBW.
+     - serious
+     - The ``trust`` bench is to read the GBW at 2 MHz in the single-pole region.
+     - Not covered yet. The ``trust`` bench is later work (pending row ``integrator:spec:gbw_match``).
+   * - 30
+     - The ``trust`` bench compares a phase 2 operating point with predictions of phase 1.
+     - serious
+     - The ``trust`` bench is to run two operating points against two sets of predictions.
+     - Not covered yet. The ``trust`` bench is later work (pending rows ``integrator:spec:gm_match`` and
+       ``integrator:spec:id_match``).
+   * - 31
+     - ``power`` and ``noise`` at 33 runs each, and faults re-running the sampled rows, bring the CI run close to
+       60 minutes on 2 cores.
+     - serious
+     - The ``power`` bench runs its clocked part at a 1 ns step, and its off run, where nothing switches, at
+       10 ns. The faults are to re-run the rows at the corners only.
+     - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. ``.ci/run`` prints
+       the wall time of every step, and ``doc/power.md`` gives the CI time of this landing on 2 cores. The faults
+       are later work (pending rows ``unbuilt:fault:*``).
+   * - 32
+     - With the power-down inverter's input cut, ngspice finds the floating gate singular, and a bench that does
+       not converge does not catch the fault.
+     - minor
+     - The ``power`` bench gives every node a shunt of 1e12 Ohm (``.option rshunt``), which adds under 10 pA each.
+     - ``tests/power_sim.test`` (``power-sim-1.2``: the bench's deck solves the off state of the schematic with the
+       inverter's input cut). The block then drew 2.05 uA at tt, the reference current flowing through the closed
+       ``ibias`` branch into the clamped ``vbr``, so the fault's expected figure is about 2 uA rather than the
+       50 uA of finding 6. The fault itself is later work (pending rows ``unbuilt:fault:pd_open_lvs`` and
+       ``unbuilt:fault:pd_open_off``).
+
+Findings of the start-up work
+-----------------------------
+
+These were found while the start-up branches and the ``power`` bench were built. Each was judged with the ``settle``,
+``dac`` and ``power`` benches on intermediate layouts of this work before the fix was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A start-up diode hung on its line, with its switch in its source, draws charge from the line as the switch
+       opens, while its floating source charges up. ``vbn`` fell by 40 mV when ``rst`` fell, and ``vbr`` and ``vbpr``
+       followed (``settle`` deck at tt on an intermediate layout of this work).
+     - serious
+     - Each branch drives a diode node of its own, and a transmission gate joins that node to the line. Each
+       source's switch sits in its drain, so it adds no mirror error.
+     - ``settle`` rows at every corner and in 30 samples. ``tests/size.test`` (``size-startup-3`` and
+       ``size-startup-4``).
+   * - W2
+     - Start-up branches that run in every reset, as the plan had them, disturb the reference nodes when they are
+       cut at the fall of ``rst``: in the first phase 2 of a conversion ``vbn`` stood 25 mV low and ``vbr`` 45 mV
+       low, and the ``settle`` bench gave 60 ns at tt (``settle`` deck on an intermediate layout of this work).
+     - serious
+     - A latch of three NOR gates sets ``wake`` while ``pd`` is high and clears it when ``rst`` falls with ``pd``
+       low. The branches run in the reset that follows a power-down and in no conversion's reset, which departs
+       from the plan (section "Power-down and start-up"). The ``settle`` and ``dac`` decks start the latch
+       cleared, as every conversion after the first finds it.
+     - ``settle`` and ``dac_step`` rows. ``tests/size.test`` (``size-startup-5``, the latch's sequence from the
+       design record). ``power`` bench rows.
+   * - W3
+     - Sources of ``vbn`` and ``vbnc`` mirrored from ``vbpr`` load it with 16 long PMOS gates, which only its 2 uA
+       branch charges. ``vbnc`` stood at 0.43 V 0.55 us after ``pd`` fell (``power`` bench at tt on an
+       intermediate layout of this work).
+     - serious
+     - The sources of ``vbn`` and ``vbnc`` mirror the diode node of the ``vbpc`` start-up branch, which carries
+       16 uA at the level of ``vbpr``. ``vbpr`` keeps only its own gates.
+     - ``power`` bench runs with ``rst`` held high at every corner (``doc/power.md``), and ``tests/power_sim.test``
+       (each line's charging within a factor 1.6 of the sizing's estimate).
+   * - W4
+     - The re-tiled layout ran the ``phi2`` and ``phi2d`` risers beside the held ``vbn`` riser: 18.7 fF kicked
+       ``vbn`` at each start of phase 2 by about 45 mV more than the bank, and the active current rose to
+       67.8 uA at tt (``settle`` on an intermediate layout of this work).
+     - serious
+     - The tiler keeps every noisy riser ``riser_guard`` (3 um) from the held lines ``vbn``, ``vbnc`` and ``vbpc``
+       and gives them an empty track on each side in every channel.
+     - ``i_active`` rows and the ``settle`` bench's kicks. ``tests/tile.test`` (``tile-risers-15`` and
+       ``tile-risers-16``, both orders and the plain case).
+   * - W5
+     - The ``daca`` riser passed over the summing node's pins in a channel: 1.43 fF from ``daca`` to ``vsum``
+       against about 0.4 fF from each other select, and the step error of code 01 reached 8.5 mV at ff/85 C
+       (sign-off run of an intermediate layout of this work).
+     - moderate
+     - No noisy riser passes over the summing node's pins in a channel it crosses. The riser pitch went from
+       1.0 um to 0.8 um, which keeps the block within its earlier width (66.5 um).
+     - ``dac_step`` at every corner. ``tests/tile.test`` (``tile-risers-17`` and ``tile-risers-18``). The remaining
+       difference between the two middle codes at ff/85 C, about 6.5 mV, is not traced.
+   * - W6
+     - A ``rst`` edge inside the off current's window: the output swings from above ``vdd``, where it floats after
+       ``pd`` rises, to ``vcm``, and draws about 40 fC from ``vdd``. The window read 84 nA against 2.5 nA of
+       leakage (``power`` bench at tt on an intermediate layout of this work).
+     - moderate
+     - ``rst`` rises 0.5 us into power-down, before the window.
+     - ``i_off`` rows. ``tests/power_sim.test`` (``power-sim-1.1``, the off current against an operating point of
+       the off state).
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

@@ -137,3 +137,87 @@ proc ::pausize::bench::measures {log names} {
     }
     return $values
 }
+
+# Read a waveform file written by wrdata with vector names and one time scale
+#
+# The result holds the column names in order under names and each column's
+# values under columns.
+proc ::pausize::bench::waveform {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no waveform file at '$path'"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Skip blank lines and keep line numbers
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend rows $number [regexp -all -inline {\S+} $line]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$path is empty"
+    }
+
+    # Check the header
+    set names [lindex $rows 1]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "$path has no header of time and vectors: '[join $names]'"
+    }
+    foreach name [lrange $names 1 end] {
+        if {![regexp {^[a-z]+\([^()\s]+\)$} $name]} {
+            error "$path has a garbled vector name in its header: '$name'"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path names a vector twice in its header: '[join $names]'"
+    }
+
+    # Read the rows into columns
+    if {[llength $rows] < 6} {
+        error "$path has fewer than two rows of data"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set previous {}
+    foreach {number fields} [lrange $rows 2 end] {
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $number has [llength $fields] fields, the header has [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![::pausize::bench::finite $field]} {
+                error "$path line $number: $name is not a finite number: '$field'"
+            }
+            dict lappend columns $name [expr {double($field)}]
+        }
+        set time [lindex $fields 0]
+        if {$previous ne "" && $time <= $previous} {
+            error "$path line $number: time $time is not after $previous"
+        }
+        set previous $time
+    }
+    return [dict create names $names columns $columns]
+}
+
+# Interpolate a waveform linearly at a time
+proc ::pausize::bench::value {times values at} {
+    set index [lsearch -sorted -increasing -real -bisect $times $at]
+    set last [expr {[llength $times] - 1}]
+    if {$index < 0 || ($index == $last && $at > [lindex $times end])} {
+        error "no data at $at ns, the waveform spans [lindex $times 0] to [lindex $times end] ns"
+    }
+    if {$index == $last} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}

@@ -6,27 +6,104 @@ namespace eval ::pausize::corners {
 }
 
 # Parse one TOML value
+#
+# Arrays become Tcl lists and inline tables dicts, so that a row such as
+# at = {temp = [85]} reads as the signoff command reads it.
 proc ::pausize::corners::value {text where} {
     set text [string trim $text]
+    set index 0
+    set result [element $text index $where]
+
+    # Allow only a comment after the value
+    set rest [string trim [string range $text $index end]]
+    if {$rest ne "" && [string index $rest 0] ne "#"} {
+        error "$where: cannot parse value '$text'"
+    }
+    return $result
+}
+
+# Parse the value that starts at index, and move index past it
+proc ::pausize::corners::element {text indexName where} {
+    upvar 1 $indexName index
+    skip $text index
+    set head [string index $text $index]
 
     # Take a quoted string with its escapes
-    if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(?:#.*)?$} $text -> body]} {
+    if {$head eq "\""} {
+        if {![regexp -start $index {\A"((?:[^"\\]|\\.)*)"} $text match body]} {
+            error "$where: cannot parse value '$text'"
+        }
+        incr index [string length $match]
         return [subst -nocommands -novariables $body]
     }
 
-    # Strip a trailing comment from a bare value
-    regexp {^([^#]*?)\s*(?:#.*)?$} $text -> text
-
-    if {$text in {true false}} {
-        return $text
+    # Take an array of values
+    if {$head eq "\["} {
+        incr index
+        set items {}
+        skip $text index
+        while {[string index $text $index] ne "\]"} {
+            lappend items [element $text index $where]
+            skip $text index
+            switch -- [string index $text $index] {
+                , {incr index; skip $text index}
+                \] {}
+                default {error "$where: cannot parse value '$text'"}
+            }
+        }
+        incr index
+        return $items
     }
-    if {[regexp {^[+-]?(0|[1-9][0-9_]*)(\.[0-9_]+)?([eE][+-]?[0-9]+)?$} $text]} {
-        set number [string map {_ {}} $text]
+
+    # Take an inline table of keys and values
+    if {$head eq "\{"} {
+        incr index
+        set table [dict create]
+        skip $text index
+        while {[string index $text $index] ne "\}"} {
+            if {![regexp -start $index {\A([A-Za-z0-9_-]+)\s*=} $text match key]} {
+                error "$where: cannot parse value '$text'"
+            }
+            incr index [string length $match]
+            if {[dict exists $table $key]} {
+                error "$where: key '$key' is given twice"
+            }
+            dict set table $key [element $text index $where]
+            skip $text index
+            switch -- [string index $text $index] {
+                , {incr index; skip $text index}
+                \} {}
+                default {error "$where: cannot parse value '$text'"}
+            }
+        }
+        incr index
+        return $table
+    }
+
+    # Take a bare word up to a separator or comment
+    regexp -start $index {\A[^,\]\}#\s]*} $text word
+    incr index [string length $word]
+    if {$word in {true false}} {
+        return $word
+    }
+    if {[regexp {^[+-]?(0|[1-9][0-9_]*)(\.[0-9_]+)?([eE][+-]?[0-9]+)?$} $word]} {
+        set number [string map {_ {}} $word]
         if {[string is double -strict $number]} {
             return $number
         }
     }
-    error "$where: cannot parse value '$text'"
+    if {$word eq ""} {
+        set word $text
+    }
+    error "$where: cannot parse value '$word'"
+}
+
+# Move index past blanks
+proc ::pausize::corners::skip {text indexName} {
+    upvar 1 $indexName index
+    while {[string is space -strict [string index $text $index]]} {
+        incr index
+    }
 }
 
 # Read the TOML subset of a limits file

@@ -137,3 +137,12 @@ proc ::pausize::size::inverter {recordVar name output input} {
     device record ${name}_n1 n05 1 $output $input vss logic
     device record ${name}_p1 p05 1 $output $input vdd logic
 }
+
+# Add a two-input NOR gate of unit fingers to a record
+proc ::pausize::size::nor {recordVar name output a b} {
+    upvar 1 $recordVar record
+    device record ${name}_p1 p05 1 ${name}_m $a vdd logic
+    device record ${name}_p2 p05 1 $output $b ${name}_m logic
+    device record ${name}_n1 n05 1 $output $a vss logic
+    device record ${name}_n2 n05 1 $output $b vss logic
+}

@@ -7,10 +7,11 @@ namespace eval ::pausize::tile {
     variable track_pitch 0.8
     variable track_width 0.4
     variable stub_width 0.3
-    variable riser_pitch 1.0
-    variable riser_spacing 0.9
+    variable riser_pitch 0.8
+    variable riser_spacing 0.8
     variable riser_guard 3.0
     variable riser_noise_guard 6.0
+    variable riser_end_gap 1.0
     variable row_width_max 64.0
     variable bboxes [dict create]
 
@@ -281,18 +282,31 @@ proc ::pausize::tile::draw_tracks {channels risers} {
 # between capacitor columns, because the units carry met4 top plates. A net
 # listed as quiet keeps every other riser at least riser_guard away, and
 # every noisy one at least riser_noise_guard away, so that none runs beside
-# it.
-proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {noisy {}}} {
+# it. A net listed as held keeps every noisy riser riser_guard away, and no
+# noisy riser passes over the pins of a net listed as pinned in a channel
+# that it crosses. Two risers of nets that are not quiet may share a column
+# where their spans lie riser_end_gap apart or more in y, because neither
+# then runs beside the other.
+proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {noisy {}} {held {}} {pinned {}}} {
     variable riser_spacing
     variable riser_guard
     variable riser_noise_guard
+    variable riser_end_gap
     set count [dict create]
     set middle [dict create]
+    set span [dict create]
     set among_caps {}
     foreach channel $channels {
         dict for {net track} [dict get $channel tracks] {
             dict incr count $net
             dict lappend middle $net [expr {0.5 * ([dict get $track low] + [dict get $track high])}]
+            set y [dict get $track y]
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] low high
+                dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+            } else {
+                dict set span $net [list $y $y]
+            }
             if {[dict get $channel kind] eq "cap" && $net ni $among_caps} {
                 lappend among_caps $net
             }
@@ -307,6 +321,16 @@ proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {nois
     set nets [lsort -index 0 $nets]
     set nets [lsort -integer -decreasing -index 1 $nets]
 
+    # Collect the pin extents of the pinned nets in each channel
+    set pinned_pins {}
+    foreach channel $channels {
+        dict for {net track} [dict get $channel tracks] {
+            if {$net in $pinned} {
+                lappend pinned_pins [list [dict get $track y] [dict get $track low] [dict get $track high]]
+            }
+        }
+    }
+
     set risers [dict create]
     foreach entry $nets {
         set net [lindex $entry 0]
@@ -316,13 +340,31 @@ proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {nois
         set best ""
         foreach x $candidates {
             set free 1
+            if {$net in $noisy} {
+                lassign [dict get $span $net] low high
+                foreach pins $pinned_pins {
+                    lassign $pins y first last
+                    if {$y >= $low && $y <= $high && $x > $first - $riser_spacing && $x < $last + $riser_spacing} {
+                        set free 0
+                        break
+                    }
+                }
+            }
             dict for {other taken} $risers {
+                lassign [dict get $span $net] low high
+                lassign [dict get $span $other] other_low other_high
+                if {$net ni $quiet && $other ni $quiet && ($low - $other_high >= $riser_end_gap + 1.0 - 1e-6
+                        || $other_low - $high >= $riser_end_gap + 1.0 - 1e-6)} {
+                    continue
+                }
                 set distance $riser_spacing
                 if {$net in $quiet || $other in $quiet} {
                     set distance $riser_guard
                     if {$net in $noisy || $other in $noisy} {
                         set distance $riser_noise_guard
                     }
+                } elseif {($net in $held && $other in $noisy) || ($net in $noisy && $other in $held)} {
+                    set distance $riser_guard
                 }
                 if {abs($x - $taken) < $distance - 1e-6} {
                     set free 0

@@ -54,6 +54,30 @@ temp = 1_25
     list [dict get $corner name] [dict get $corner temp]
 } -result {{hot "edge"} 125}
 
+test corners-1.5 {arrays and inline tables read as lists and dicts} -body {
+    set path [limits_file arrays.toml {
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "hot"
+corners = ["tt", "ss_cold"] # trailing comment
+at = {temp = [-40, 85], vdd = 3.0, load = ["1p", "4p"]}
+}]
+    set spec [lindex [dict get [parse $path] arrays spec] 0]
+    list [dict get $spec corners] [dict get $spec at temp] [dict get $spec at vdd] [dict get $spec at load]
+} -result {{tt ss_cold} {-40 85} 3.0 {1p 4p}}
+
+test corners-1.6 {the locked limits with their settle_slow_hot row load} -body {
+    load $limits
+    set rows [dict get [parse $limits] arrays spec]
+    set row [lsearch -inline -index 1 $rows settle_slow_hot]
+    list [names] [dict get $row corners] [dict get $row at temp]
+} -result {{tt ss_cold ff_hot} ss_cold 85}
+
 # Faulty inputs
 test corners-2.1 {an unknown corner fails and lists the known ones} -body {
     load $limits
@@ -101,6 +125,18 @@ test corners-2.9 {a supply that is not a number fails} -body {
 test corners-2.10 {a plain table header is not supported} -body {
     load [limits_file plain.toml "\[corner\]\nname = \"tt\"\n"]
 } -returnCodes error -match glob -result {*plain.toml:2: unsupported table header '\[corner\]'}
+
+test corners-2.12 {an array without its closing bracket fails} -body {
+    load [limits_file open_array.toml "\[\[corner\]\]\nname = \"tt\"\ncorners = \[\"tt\", 1\n"]
+} -returnCodes error -match glob -result {*open_array.toml:4: cannot parse value '\[\"tt\", 1'}
+
+test corners-2.13 {an inline table without commas fails} -body {
+    load [limits_file no_commas.toml "\[\[corner\]\]\nname = \"tt\"\nat = {temp = 85 vdd = 3.0}\n"]
+} -returnCodes error -match glob -result {*no_commas.toml:4: cannot parse value '{temp = 85 vdd = 3.0}'}
+
+test corners-2.14 {an inline table with a key given twice fails} -body {
+    load [limits_file inline_twice.toml "\[\[corner\]\]\nname = \"tt\"\nat = {temp = 85, temp = 27}\n"]
+} -returnCodes error -match glob -result {*inline_twice.toml:4: key 'temp' is given twice}
 
 cleanupTests
 }

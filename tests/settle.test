@@ -43,13 +43,13 @@ proc writeText {path text} {
 # Read the figures of one waveform case
 proc figures {name} {
     variable cases
-    ::pausize::settle::figures [::pausize::settle::waveform [file join $cases $name]]
+    ::pausize::settle::figures [::pausize::bench::waveform [file join $cases $name]]
 }
 
 # Read one column of a waveform case, with the time in ns
 proc column {name vector} {
     variable cases
-    set columns [dict get [::pausize::settle::waveform [file join $cases $name]] columns]
+    set columns [dict get [::pausize::bench::waveform [file join $cases $name]] columns]
     set times [lmap time [dict get $columns time] {expr {1e9 * $time}}]
     return [list $times [dict get $columns $vector]]
 }
@@ -264,7 +264,7 @@ test settle-3.3 {a downward kick of vbpc counts by its size} -body {
 
 # Waveforms that must fail
 test settle-4.1 {a missing waveform file fails} -body {
-    ::pausize::settle::waveform [file join $cases nothere.txt]
+    ::pausize::bench::waveform [file join $cases nothere.txt]
 } -returnCodes error -match glob -result {no waveform file at '*nothere.txt'}
 
 test settle-4.2 {an empty waveform file fails} -body {

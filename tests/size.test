@@ -235,6 +235,105 @@ test size-record-4 {the tail carries about 8 uA in phase 1 and about 80 uA in ph
     set off
 } -result {}
 
+# Start-up branches and their latch
+test size-startup-1 {each start-up source and diode has eight times the fingers of its reference device} -constraints tables -body {
+    set devices [dict get $record devices]
+    lmap {copy reference} {msun mpb msund mref msupc mnb msupcd mpb msunc mpc msunc1 mnc1 msunc2 mnc2} {
+        expr {[dict get $devices $copy fingers] / double([dict get $devices $reference fingers])}
+    }
+} -result {8.0 8.0 8.0 8.0 8.0 8.0 8.0}
+
+test size-startup-2 {the sources of vbn and vbnc mirror the diode node of vbpc, which mirrors vbr} -constraints tables -body {
+    lmap name {msun msunc msupc msund msupcd msunc1 msunc2} {
+        dict get $record devices $name g
+    }
+} -result {supcd supcd vbr sund supcd suncd suncm}
+
+test size-startup-3 {no start-up node shares a channel with a reference node} -constraints tables -body {
+    set private {sun sund supc supcd sunc suncd suncm}
+    set shared {}
+    dict for {name device} [dict get $record devices] {
+        set ends [list [dict get $device d] [dict get $device s]]
+        foreach node $private {
+            if {$node in $ends && ([lsearch -inline -all $ends vb*r] ne "")} {
+                lappend shared $name
+            }
+        }
+    }
+    set shared
+} -result {}
+
+test size-startup-4 {each line reaches its start-up node through a gate closed only while wake is high} -constraints tables -body {
+    lmap name {msunln msunlp msupcln msupclp msunclp msuncln mholdns mholdncs mholdpcs} {
+        list [dict get $record devices $name d] [dict get $record devices $name g]
+    }
+} -result {{vbn wake} {vbn wake_n} {vbpc wake} {vbpc wake_n} {vbnc wake_n} {vbnc wake} {holdn wake_n} {holdnc wake} {holdpc wake}}
+
+# Evaluate the start-up latch from its NOR gates in the record
+#
+# Each gate's output is the drain of its n2 device and its inputs are the
+# gates of its two NMOS devices. The loop settles the latch from its last
+# state after each change of the inputs.
+proc latch_sequence {record steps} {
+    set gates {}
+    foreach name {nclear nwake nwaken} {
+        lappend gates [dict get $record devices ${name}_n2 d] \
+            [list [dict get $record devices ${name}_n1 g] [dict get $record devices ${name}_n2 g]]
+    }
+    set state [dict create wake 0 wake_n 1 wake_clear 1]
+    set result {}
+    foreach {pd rst} $steps {
+        dict set state pd $pd
+        dict set state rst $rst
+        for {set pass 0} {$pass < 6} {incr pass} {
+            foreach {output inputs} $gates {
+                lassign $inputs a b
+                dict set state $output [expr {!([dict get $state $a] || [dict get $state $b])}]
+            }
+        }
+        lappend result [dict get $state wake][dict get $state wake_n]
+    }
+    return $result
+}
+
+test size-startup-5 {wake is set by pd, held through the reset after it and cleared when rst falls} -constraints tables -body {
+    # pd high, then low with rst high, rst low, a conversion's reset, and
+    # pd high again with rst high and low.
+    latch_sequence $record {0 0  1 0  1 1  0 1  0 0  0 1  0 0  1 1  1 0}
+} -result {01 10 10 10 01 01 01 10 10}
+
+test size-startup-6 {the start-up levels lie within 5 mV of the references at every corner} -constraints tables -body {
+    set off {}
+    foreach corner [::pausize::corners::names] {
+        foreach line {vbn vbnc vbpc} {
+            set error [dict get $record corners $corner startup $line error_mv]
+            if {abs($error) > 5.0} {
+                lappend off $corner/$line
+            }
+        }
+    }
+    set off
+} -result {}
+
+test size-startup-7 {start-up devices carry no bias current in operation and are left out} -constraints tables -body {
+    set left [dict get $record left_out]
+    lmap name {msun msund msupc msupcd msunc msunc1 msunc2 msunln} {expr {$name in $left}}
+} -result {1 1 1 1 1 1 1 1}
+
+test size-startup-8 {a line's charging estimate adds the slew and the approach to its lead} -constraints tables -body {
+    # The estimate of vbpc is vbr's charging, then C dV / I, then tau ln(I / gm / 1 mV).
+    set startup [dict get $record corners tt startup]
+    set entry [dict get $startup vbpc]
+    set level [dict get $entry level]
+    set current [expr {1e-6 * [dict get $entry i_ua]}]
+    set capacitance [expr {1e-12 * [dict get $entry c_pf]}]
+    set tau [expr {1e-9 * [dict get $entry tau_ns]}]
+    set gm [expr {$capacitance / $tau}]
+    set hand [expr {[dict get $startup t_vbr_us] + 1e6 * ($capacitance * (3.3 - $level) / $current \
+        + $tau * log($current / $gm / 1e-3))}]
+    expr {abs($hand - [dict get $entry t_us]) < 1e-9}
+} -result 1
+
 # Figures of the settle bench at tt, for the comparisons below
 set bench_tt [dict create]
 set channel [open [file join $root tests cases settle bench_tt.txt]]

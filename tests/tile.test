@@ -187,9 +187,87 @@ test tile-risers-9 {a quiet net keeps the wider guard from a noisy one that chos
 } -result {n 10.0 q 16.05}
 
 test tile-risers-10 {two plain nets need only the riser spacing} -body {
+    set spacing $::pausize::tile::riser_spacing
     set tracks [channels {row row row} {a {9.9 10.1} b {10.3 10.5}} {a {9.9 10.1} b {10.3 10.5}} {a {9.9 10.1}}]
-    ::pausize::tile::place_risers $tracks {} {} {10.0 10.85 10.95} {q} {n}
-} -result {a 10.0 b 10.95}
+    ::pausize::tile::place_risers $tracks {} {} [list 10.0 [expr {10.0 + $spacing - 0.05}] \
+        [expr {10.0 + $spacing + 0.05}]] {q} {n}
+} -result [list a 10.0 b [expr {10.0 + $::pausize::tile::riser_spacing + 0.05}]]
+
+# Channels with the y of each track: net -> {low high y}
+proc placed_channels {args} {
+    set result {}
+    foreach spec $args {
+        set tracks [dict create]
+        dict for {net span} $spec {
+            lassign $span low high y
+            dict set tracks $net [dict create y $y low $low high $high]
+        }
+        lappend result [dict create kind row tracks $tracks]
+    }
+    return $result
+}
+
+test tile-risers-11 {risers with spans far apart in y share a column} -body {
+    set tracks [placed_channels {a {9.9 10.1 0} b {9.9 10.1 20}} {a {9.9 10.1 10} b {9.9 10.1 30}}]
+    ::pausize::tile::place_risers $tracks {} {} {9.0 10.0 11.0}
+} -result {a 10.0 b 10.0}
+
+test tile-risers-12 {spans just under the end gap apart keep separate columns, in both orders} -body {
+    set gap [expr {$::pausize::tile::riser_end_gap + 1.0 - 0.01}]
+    set near [expr {10 + $gap}]
+    set first [placed_channels [list a {9.9 10.1 0} b [list 9.9 10.1 $near]] \
+        {a {9.9 10.1 10} b {9.9 10.1 30}}]
+    set second [placed_channels [list b {9.9 10.1 0} a [list 9.9 10.1 $near]] \
+        {b {9.9 10.1 10} a {9.9 10.1 30}}]
+    list [::pausize::tile::place_risers $first {} {} {9.0 10.0 11.0}] \
+        [::pausize::tile::place_risers $second {} {} {9.0 10.0 11.0}]
+} -result {{a 10.0 b 9.0} {a 10.0 b 9.0}}
+
+test tile-risers-13 {spans exactly the end gap apart share a column} -body {
+    set gap [expr {$::pausize::tile::riser_end_gap + 1.0}]
+    set tracks [placed_channels [list a {9.9 10.1 0} b [list 9.9 10.1 [expr {10 + $gap}]]] \
+        {a {9.9 10.1 10} b {9.9 10.1 30}}]
+    ::pausize::tile::place_risers $tracks {} {} {9.0 10.0 11.0}
+} -result {a 10.0 b 10.0}
+
+test tile-risers-14 {a quiet net keeps its guard where the spans lie apart too} -body {
+    set apart [placed_channels {q {9.9 10.1 0} b {9.9 10.1 20}} {q {9.9 10.1 10} b {9.9 10.1 30}}]
+    set beside [placed_channels {q {9.9 10.1 0} b {9.9 10.1 5}} {q {9.9 10.1 10} b {9.9 10.1 30}}]
+    list [::pausize::tile::place_risers $apart {} {} {10.0 11.0 13.0} {q}] \
+        [::pausize::tile::place_risers $beside {} {} {10.0 11.0 13.0} {q}]
+} -result {{b 10.0 q 13.0} {b 10.0 q 13.0}}
+
+test tile-risers-15 {a held net keeps a noisy riser the guard away, in both orders} -body {
+    set guard $::pausize::tile::riser_guard
+    set columns [list 10.0 [expr {10.0 + $guard - 0.05}] [expr {10.0 + $guard + 0.05}]]
+    set first [channels {row row row} {h {9.9 10.1} n {10.3 10.5}} {h {9.9 10.1} n {10.3 10.5}} {h {9.9 10.1}}]
+    set second [channels {row row row} {n {9.9 10.1} h {10.3 10.5}} {n {9.9 10.1} h {10.3 10.5}} {n {9.9 10.1}}]
+    list [::pausize::tile::place_risers $first {} {} $columns {} {n} {h}] \
+        [::pausize::tile::place_risers $second {} {} $columns {} {n} {h}]
+} -result [list [list h 10.0 n [expr {10.0 + $::pausize::tile::riser_guard + 0.05}]] \
+    [list n 10.0 h [expr {10.0 + $::pausize::tile::riser_guard + 0.05}]]]
+
+test tile-risers-16 {a held net keeps a plain riser only the spacing away} -body {
+    set spacing $::pausize::tile::riser_spacing
+    set tracks [channels {row row row} {h {9.9 10.1} b {10.3 10.5}} {h {9.9 10.1} b {10.3 10.5}} {h {9.9 10.1}}]
+    ::pausize::tile::place_risers $tracks {} {} [list 10.0 [expr {10.0 + $spacing + 0.05}]] {} {n} {h}
+} -result [list h 10.0 b [expr {10.0 + $::pausize::tile::riser_spacing + 0.05}]]
+
+test tile-risers-17 {a noisy riser keeps off the pins of a pinned net in the channels it crosses} -body {
+    # The pinned net p has pins from 20 to 24 in the channel at y 10. The
+    # noisy riser n spans y 0 to 20 and may not stand within the spacing of
+    # that extent, while the plain riser b may.
+    set spacing $::pausize::tile::riser_spacing
+    set tracks [placed_channels {n {21.0 21.0 0} b {21.0 21.0 0}} {p {20.0 24.0 10}} \
+        {n {21.0 21.0 20} b {21.0 21.0 20}}]
+    set columns [list 21.0 [expr {24.0 + $spacing - 0.05}] [expr {24.0 + $spacing + 0.05}] 30.0]
+    ::pausize::tile::place_risers $tracks {} {} $columns {} {n} {} {p}
+} -result [list b 21.0 n [expr {24.0 + $::pausize::tile::riser_spacing + 0.05}]]
+
+test tile-risers-18 {pins of a pinned net outside a noisy riser's span do not bar it} -body {
+    set tracks [placed_channels {n {21.0 21.0 0}} {p {20.0 24.0 30}} {n {21.0 21.0 20}}]
+    ::pausize::tile::place_risers $tracks {} {} {21.0 30.0} {} {n} {} {p}
+} -result {n 21.0}
 
 test tile-tracks-1 {a quiet net in the middle of a channel has an empty track each side} -body {
     ::pausize::tile::track_count {a q b} {q}

@@ -55,6 +55,13 @@ Vpd pd 0 0
 Vdaca daca 0 pwl(0 0 205n 0 205.5n {vdd})
 Vdacb dacb 0 pwl(0 0 105n 0 105.5n {vdd} 205n {vdd} 205.5n 0 305n 0 305.5n {vdd})
 
+* start-up latch
+*
+* The operating point at 0 s is in reset with pd low, where the start-up
+* latch could hold either state. It starts cleared, as in every conversion
+* after the first reset that follows a power-down.
+.ic v(xdut.wake)=0
+
 xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst
 + pd vout integrator
 Cnext vout 0 0.25p

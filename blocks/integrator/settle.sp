@@ -49,6 +49,13 @@ Vphi2dn phi2d_n 0 pulse({vdd} 0 50n 0.5n 0.5n {period - 52.5n} {period})
 Vrst rst 0 pwl(0 {vdd} 30n {vdd} 30.5n 0)
 Vpd pd 0 0
 
+* start-up latch
+*
+* The operating point at 0 s is in reset with pd low, where the start-up
+* latch could hold either state. It starts cleared, as in every conversion
+* after the first reset that follows a power-down.
+.ic v(xdut.wake)=0
+
 xdut vdd vss vin vrefp vrefn vcm ibias phi1 phi1_n phi1d phi1d_n phi2 phi2_n phi2d phi2d_n daca dacb rst
 + pd vout integrator
 Cnext vout 0 0.25p

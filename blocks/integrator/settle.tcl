@@ -18,90 +18,6 @@ namespace eval ::pausize::settle {
 }
 source [file join $::pausize::settle::here .. .. lib bench.tcl]
 
-# Read a waveform file written by wrdata with vector names and one time scale
-#
-# The result holds the column names in order under names and each column's
-# values under columns.
-proc ::pausize::settle::waveform {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no waveform file at '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    # Skip blank lines and keep line numbers
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] ne ""} {
-            lappend rows $number [regexp -all -inline {\S+} $line]
-        }
-    }
-    if {[llength $rows] == 0} {
-        error "$path is empty"
-    }
-
-    # Check the header
-    set names [lindex $rows 1]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "$path has no header of time and vectors: '[join $names]'"
-    }
-    foreach name [lrange $names 1 end] {
-        if {![regexp {^[a-z]+\([^()\s]+\)$} $name]} {
-            error "$path has a garbled vector name in its header: '$name'"
-        }
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "$path names a vector twice in its header: '[join $names]'"
-    }
-
-    # Read the rows into columns
-    if {[llength $rows] < 6} {
-        error "$path has fewer than two rows of data"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set previous {}
-    foreach {number fields} [lrange $rows 2 end] {
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $number has [llength $fields] fields, the header has [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![::pausize::bench::finite $field]} {
-                error "$path line $number: $name is not a finite number: '$field'"
-            }
-            dict lappend columns $name [expr {double($field)}]
-        }
-        set time [lindex $fields 0]
-        if {$previous ne "" && $time <= $previous} {
-            error "$path line $number: time $time is not after $previous"
-        }
-        set previous $time
-    }
-    return [dict create names $names columns $columns]
-}
-
-# Interpolate a waveform linearly at a time
-proc ::pausize::settle::value {times values at} {
-    set index [lsearch -sorted -increasing -real -bisect $times $at]
-    set last [expr {[llength $times] - 1}]
-    if {$index < 0 || ($index == $last && $at > [lindex $times end])} {
-        error "no data at $at ns, the waveform spans [lindex $times 0] to [lindex $times end] ns"
-    }
-    if {$index == $last} {
-        return [lindex $values end]
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
-}
-
 # Work out the settling time of one step and its end value
 #
 # The time runs from the rise to the last crossing of the band edge before
@@ -109,7 +25,7 @@ proc ::pausize::settle::value {times values at} {
 # It is 0 when the output is in the band from the rise on.
 proc ::pausize::settle::settling {times values rise end} {
     variable band
-    set final [value $times $values $end]
+    set final [::pausize::bench::value $times $values $end]
 
     # Find the last sample outside the band before the end
     set outside -1
@@ -143,8 +59,8 @@ proc ::pausize::settle::settling {times values rise end} {
 #
 # The departure is taken from the line's value at the window's start.
 proc ::pausize::settle::kick {times values start end} {
-    set reference [value $times $values $start]
-    set largest [expr {abs([value $times $values $end] - $reference)}]
+    set reference [::pausize::bench::value $times $values $start]
+    set largest [expr {abs([::pausize::bench::value $times $values $end] - $reference)}]
     set first [expr {[lsearch -sorted -increasing -real -bisect $times $start] + 1}]
     set last [lsearch -sorted -increasing -real -bisect $times $end]
     foreach level [lrange $values $first $last] {
@@ -186,7 +102,7 @@ proc ::pausize::settle::figures {wave} {
     dict for {direction window} $windows {
         dict with window {
             lassign [settling $times $output $rise $end] time final
-            set moved [expr {$final - [value $times $output $start]}]
+            set moved [expr {$final - [::pausize::bench::value $times $output $start]}]
         }
         if {($direction eq "up" && $moved < 0.5) || ($direction eq "down" && $moved > -0.5)} {
             error [format "the %s step moved the output by %.4f V" $direction $moved]
@@ -231,7 +147,7 @@ proc ::pausize::settle::main {arguments} {
     set log [::pausize::bench::simulate $folder settle [::pausize::bench::deck $bench $header $netlist]]
 
     # Read the figures and the current
-    set figures [figures [waveform $path]]
+    set figures [figures [::pausize::bench::waveform $path]]
     set figures [dict merge $figures [::pausize::bench::measures $log i_active_ua]]
 
     # Print the figures once all of them are known

@@ -31,6 +31,8 @@ namespace eval ::pausize::integrator {
         settle_band_V 1e-3 \
         settle_limit_ns 45.0 \
         settle_margin 0.1 \
+        startup_ratio 8 \
+        startup_band_V 1e-3 \
     ]
 
     # Transmission gates as nets, gate signals, switched capacitor and signal
@@ -107,15 +109,68 @@ proc ::pausize::integrator::choose {} {
     device record mnc1 n2 1 vbncr vbncr nmid bias
     device record mnc2 n2 1 nmid nmid vss bias
 
-    # Hold switches, open through phase 2
+    # Hold switches, open through phase 2 and while the lines start up
     #
     # Each bias line floats on its decoupling capacitor from the fall of phi1
     # to its next rise. The kicks that the bank and the output steps give the
     # lines then stay constant through phase 2 instead of decaying through
-    # the 2 uA branches, which had the output creep for about 100 ns.
-    device record mholdn n05 1 vbn phi1 vbr switch
-    device record mholdnc p05 1 vbnc phi1_n vbncr switch
-    device record mholdpc p05 1 vbpc phi1_n vbpr switch
+    # the 2 uA branches, which had the output creep for about 100 ns. A second
+    # switch in series opens the path while wake is high.
+    device record mholdn n05 1 vbn phi1 holdn switch
+    device record mholdns n05 1 holdn wake_n vbr switch
+    device record mholdnc p05 1 vbnc phi1_n holdnc switch
+    device record mholdncs p05 1 holdnc wake vbncr switch
+    device record mholdpc p05 1 vbpc phi1_n holdpc switch
+    device record mholdpcs p05 1 holdpc wake vbpr switch
+
+    # Start-up latch
+    #
+    # wake is set while pd is high and cleared when rst falls with pd low, so
+    # the start-up branches run in the reset that follows a power-down and in
+    # no conversion's 30 ns reset. Cutting the branches disturbs the
+    # reference nodes for some tens of nanoseconds: in a probe of this work
+    # with the branches run in every reset, vbn stood 25 mV low in the first
+    # phase 2 and the settle bench gave 60 ns at tt.
+    nor record nclear wake_clear rst pd
+    nor record nwake wake wake_clear wake_n
+    nor record nwaken wake_n pd wake
+
+    # Start-up branches of the held lines
+    #
+    # While wake is high each line is fed by its own start-up branch alone, a
+    # mirror of its reference branch at eight times the current into eight
+    # times the diode fingers of that branch, so it charges at 16 uA to the
+    # reference's level. The line must not be joined to its reference node
+    # meanwhile: the branch would then source and sink the same current. In
+    # power-down the switches stay closed, so that every start-up node sits on
+    # a clamped line while the clamped mirror gates hold the branches off.
+    set ratio [dict get $targets startup_ratio]
+    set f [dict map {name device} [dict get $record devices] {dict get $device fingers}]
+
+    # Each branch drives a diode node of its own, and a transmission gate
+    # joins that node to the line. The source's switch sits in its drain, so
+    # it adds no mirror error. A diode hung on the line itself would draw
+    # charge from the line as its switch opened: in a probe of this work,
+    # with the switch in the diode's source, vbn fell by 40 mV when rst fell.
+    #
+    # The sources of vbn and vbnc mirror the diode node of vbpc, which stands
+    # at the level of vbpr at 16 uA. On vbpr their 16 gates would be charged
+    # by 2 uA alone, and vbn and vbnc only began to charge after about 0.5 us.
+    device record msupc n2 [expr {$ratio * [dict get $f mnb]}] supc vbr vss startup
+    transmission_pair record msupcs supcd supc
+    device record msupcd p8 [expr {$ratio * [dict get $f mpb]}] supcd supcd vdd startup
+    transmission_pair record msupcl vbpc supcd
+
+    device record msun p8 [expr {$ratio * [dict get $f mpb]}] sun supcd vdd startup
+    device record msunsw n05 1 sun wake sund switch
+    device record msund n2 [expr {$ratio * [dict get $f mref]}] sund sund vss startup
+    transmission_pair record msunl vbn sund
+
+    device record msunc p8 [expr {$ratio * [dict get $f mpc]}] sunc supcd vdd startup
+    transmission_pair record msuncs sunc suncd
+    device record msunc1 n2 [expr {$ratio * [dict get $f mnc1]}] suncd suncd suncm startup
+    device record msunc2 n2 [expr {$ratio * [dict get $f mnc2]}] suncm suncm vss startup
+    transmission_pair record msuncl vbnc suncd
 
     # Power-down clamps and inverter
     device record mclvbn n05 1 vbn pd vss clamp
@@ -200,6 +255,13 @@ proc ::pausize::integrator::choose {} {
     return $record
 }
 
+# Add a transmission gate of one finger each, closed while wake is high
+proc ::pausize::integrator::transmission_pair {recordVar name a b} {
+    upvar 1 $recordVar record
+    device record ${name}n n05 1 $a wake $b switch
+    device record ${name}p p05 1 $a wake_n $b switch
+}
+
 # Solve the quiescent bias network at one corner
 proc ::pausize::integrator::solve_bias {record corner} {
     variable targets
@@ -234,6 +296,98 @@ proc ::pausize::integrator::solve_bias {record corner} {
     }
     return [dict create vbn $vbn vbr $vbn vbpc $vbpc vbpr $vbpc vbnc $vbnc vbncr $vbnc \
         nmid $nmid id_ref $ibias id_pb $id_pb id_nc $id_nc]
+}
+
+# Gate charge of a set of fingers per volt at one operating point
+proc ::pausize::integrator::gate_cap {corner unit fingers vgs vds vsb} {
+    return [expr {$fingers * [dict get [::pausize::table::at $corner $unit $vgs $vds $vsb] cgg]}]
+}
+
+# Levels, currents and charging times of the start-up branches at one corner
+#
+# Each line is solved as its start-up branch leaves it while wake is high.
+# The chain charges in turn: vbr at 2 uA from its clamp, then vbpc with the
+# diode node that feeds the other two sources, then vbn and vbnc. Each line's
+# time is its slew at the branch current and then the diode's time constant
+# from the edge of its linear range down to the band. The stages are added in
+# series, which errs long, and junction and wiring capacitance are left out,
+# which errs short.
+proc ::pausize::integrator::solve_startup {record corner bias prediction} {
+    variable targets
+    set vdd [dict get $targets vdd]
+    set ibias [dict get $targets ibias]
+    set band [dict get $targets startup_band_V]
+    set devices [dict get $record devices]
+    foreach name [dict keys $devices] {
+        set f($name) [dict get $devices $name fingers]
+    }
+    set predicted [dict get $prediction devices]
+    set vbr [dict get $bias vbr]
+    set vbpr [dict get $bias vbpr]
+    set unit [expr {1e-15 * [dict get $record cap_unit fF] * [cap_factor $corner]}]
+
+    # vbpc: the copy of mnb from copies of mpb, whose node also feeds the
+    # gates of the vbn and vbnc sources
+    #
+    # Each source's drain sits within a switch's drop of its line, so the
+    # line's level stands for it.
+    set vbpc_ref [dict get $bias vbpc]
+    set vbn_ref [dict get $bias vbn]
+    set vbnc_ref [dict get $bias vbnc]
+    set i_vbpc [expr {$f(msupc) * [dict get [::pausize::table::at $corner n2 $vbr $vbpc_ref 0] id]}]
+    set vbpc [expr {$vdd - [diode_vgs $corner p8 $f(msupcd) $i_vbpc]}]
+    set vsg [expr {$vdd - $vbpc}]
+    set gm_vbpc [expr {$f(msupcd) * [dict get [::pausize::table::at $corner p8 $vsg $vsg 0] gm]}]
+    set c_vbpc [expr {[dict get $record caps cdvbpc units] * $unit \
+        + [dict get $predicted m5 cgg] + [dict get $predicted m6 cgg] \
+        + [gate_cap $corner p8 $f(msupcd) $vsg $vsg 0] \
+        + [gate_cap $corner p8 $f(msun) $vsg [expr {$vdd - $vbn_ref}] 0] \
+        + [gate_cap $corner p8 $f(msunc) $vsg [expr {$vdd - $vbnc_ref}] 0]}]
+
+    # vbn: the copy of mpb into copies of mref
+    set i_vbn [expr {$f(msun) * [dict get [::pausize::table::at $corner p8 $vsg [expr {$vdd - $vbn_ref}] 0] id]}]
+    set vbn [diode_vgs $corner n2 $f(msund) $i_vbn]
+    set gm_vbn [expr {$f(msund) * [dict get [::pausize::table::at $corner n2 $vbn $vbn 0] gm]}]
+    set c_vbn [expr {[dict get $record caps cdvbn units] * $unit \
+        + ($f(mtail) + $f(mbank)) * [dict get $predicted mtail cgg] / $f(mtail) \
+        + [gate_cap $corner n2 $f(msund) $vbn $vbn 0]}]
+
+    # vbnc: the copy of mpc into copies of the mnc1 and mnc2 stack
+    set i_vbnc [expr {$f(msunc) * [dict get [::pausize::table::at $corner p8 $vsg [expr {$vdd - $vbnc_ref}] 0] id]}]
+    set middle [diode_vgs $corner n2 $f(msunc2) $i_vbnc]
+    set upper [diode_vgs $corner n2 $f(msunc1) $i_vbnc $middle]
+    set vbnc [expr {$middle + $upper}]
+    set gm_vbnc [expr {$f(msunc1) * [dict get [::pausize::table::at $corner n2 $upper $upper $middle] gm]}]
+    set c_vbnc [expr {[dict get $record caps cdvbnc units] * $unit \
+        + [dict get $predicted m3 cgg] + [dict get $predicted m4 cgg] \
+        + [gate_cap $corner n2 $f(msunc1) $upper $upper $middle]}]
+
+    # Reference nodes, from their clamps at 2 uA
+    set c_vbr [expr {[dict get $predicted mref cgg] + [dict get $predicted mnb cgg] \
+        + [gate_cap $corner n2 $f(msupc) $vbr $vbpc 0]}]
+    set c_vbpr [expr {[dict get $predicted mpb cgg] + [dict get $predicted mpc cgg]}]
+    set t_vbr [expr {$c_vbr * $vbr / $ibias}]
+    set t_vbpr [expr {$c_vbpr * ($vdd - $vbpr) / $ibias}]
+
+    # Charging of each line in turn
+    set result [dict create t_vbr_us [expr {1e6 * $t_vbr}] t_vbpr_us [expr {1e6 * $t_vbpr}]]
+    set lead $t_vbr
+    foreach {line level reference current gm capacitance swing} [list \
+            vbpc $vbpc $vbpc_ref $i_vbpc $gm_vbpc $c_vbpc [expr {$vdd - $vbpc}] \
+            vbn $vbn $vbn_ref $i_vbn $gm_vbn $c_vbn $vbn \
+            vbnc $vbnc $vbnc_ref $i_vbnc $gm_vbnc $c_vbnc $vbnc] {
+        set tau [expr {$capacitance / $gm}]
+        set slew [expr {$capacitance * $swing / $current}]
+        set approach [expr {$tau * log(max(1.0, $current / $gm / $band))}]
+        set time [expr {$lead + $slew + $approach}]
+        dict set result $line [dict create level $level error_mv [expr {1000.0 * ($level - $reference)}] \
+            i_ua [expr {1e6 * $current}] c_pf [expr {1e12 * $capacitance}] tau_ns [expr {1e9 * $tau}] \
+            t_us [expr {1e6 * $time}]]
+        if {$line eq "vbpc"} {
+            set lead $time
+        }
+    }
+    return $result
 }
 
 # Rise of the held vbn line when the bank switches on
@@ -459,6 +613,8 @@ proc ::pausize::integrator::size {} {
         set prediction [predict $record $corner]
         dict set record corners $corner $prediction
         dict set record corners $corner figures [figures $record $corner $prediction]
+        dict set record corners $corner startup \
+            [solve_startup $record $corner [dict get $prediction nodes] $prediction]
     }
     dict set record left_out [lsort [dict keys [dict filter [dict get $record devices] \
         script {name device} {expr {[dict get $device role] ne "bias"}}]]]
@@ -503,6 +659,15 @@ proc ::pausize::integrator::report {record} {
             lappend nodes [format "%s %.3f" $node $value]
         }
         lappend lines "  nodes (V): [join $nodes {, }]"
+        set startup [dict get $data startup]
+        lappend lines [format "  reference nodes charge in %.3f us (vbr) and %.3f us (vbpr)" \
+            [dict get $startup t_vbr_us] [dict get $startup t_vbpr_us]]
+        foreach line {vbn vbnc vbpc} {
+            set entry [dict get $startup $line]
+            lappend lines [format "  start-up of %-4s %.4f V (%+.2f mV), %.2f uA into %.3f pF, tau %.1f ns,\
+                charged in %.3f us" $line [dict get $entry level] [dict get $entry error_mv] \
+                [dict get $entry i_ua] [dict get $entry c_pf] [dict get $entry tau_ns] [dict get $entry t_us]]
+        }
     }
     return "[join $lines \n]\n"
 }
@@ -520,6 +685,17 @@ proc ::pausize::integrator::summary {record} {
             [dict get $figures t_settle_ns] [dict get $figures i_static_ua] \
             [dict get $figures i_mean_ua]]
     }
+    lappend lines "" [format "%-9s %-5s %9s %9s %8s %8s %8s %9s" corner line "level V" "error mV" \
+        "I uA" "C pF" "tau ns" "charge us"]
+    dict for {corner data} [dict get $record corners] {
+        foreach line {vbn vbnc vbpc} {
+            set entry [dict get $data startup $line]
+            lappend lines [format "%-9s %-5s %9.4f %9.2f %8.2f %8.3f %8.1f %9.3f" $corner $line \
+                [dict get $entry level] [dict get $entry error_mv] [dict get $entry i_ua] \
+                [dict get $entry c_pf] [dict get $entry tau_ns] [dict get $entry t_us]]
+        }
+    }
+    lappend lines ""
     set margin [dict get $record margin]
     lappend lines [format "settling at %s %.1f ns against %.1f ns (45 ns less 10 %%): %s" \
         [dict get $margin corner] [dict get $margin t_settle_ns] [dict get $margin limit_ns] \

@@ -118,7 +118,7 @@ proc study::main {} {
         set output [read $channel]
         close $channel
         set figures [::pausize::settle::figures \
-            [::pausize::settle::waveform [file join $folder settle_steps.txt]]]
+            [::pausize::bench::waveform [file join $folder settle_steps.txt]]]
         set figures [dict merge $figures [::pausize::bench::measures $output i_active_ua]]
         puts [format "%-8s %-8s %8.1f %8.1f %10.1f" $variant $corner [dict get $figures t_up_ns] \
             [dict get $figures t_down_ns] [dict get $figures i_active_ua]]

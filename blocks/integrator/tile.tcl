@@ -6,9 +6,12 @@ namespace eval ::pausize::integrator {
     variable cap_gap 1.7
 
     # Nets that keep other tracks and risers at a distance, because what
-    # couples into them lands on Ci, and the nets that swing the most
+    # couples into them lands on Ci, the nets that swing the most, and the
+    # bias lines that float through phase 2, which keep the swinging risers
+    # at a distance and empty tracks beside them
     variable quiet {vsum ct vout}
-    variable noisy_pattern {^(phi|sel|dac|rst|pd|vin)}
+    variable noisy_pattern {^(phi|sel|dac|rst|wake|pd|vin)}
+    variable held {vbn vbnc vbpc}
 }
 
 # Assign the capacitor units, inside a ring of dummies
@@ -77,6 +80,7 @@ proc ::pausize::integrator::tile {record out_dir} {
     variable cap_gap
     variable quiet
     variable noisy_pattern
+    variable held
     set side [dict get $record cap_unit side]
     set cap_pitch [expr {$side + $cap_gap}]
 
@@ -91,7 +95,7 @@ proc ::pausize::integrator::tile {record out_dir} {
     # Device rows, bottom to top
     set devices [dict get $record devices]
     set groups [list \
-        n [expand $record {mref mnb mnc1 mnc2 mtail mbank}] \
+        n [expand $record {mref mnb mnc1 mnc2 msund msupc msunc1 msunc2 mtail mbank}] \
         n [concat [interdigitate $record m1 m2] [expand $record mcomp]] \
         n [interdigitate $record m3 m4] \
         n [expand $record [lsort [dict keys [dict filter $devices \
@@ -108,7 +112,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach tokens_row [fold $tokens $record] {
             set drawn [row $record $type $tokens_row $y]
             set channel_y [expr {[dict get $drawn top] + 0.8}]
-            set channel [channel [dict get $drawn pins] $channel_y up $quiet]
+            set channel [channel [dict get $drawn pins] $channel_y up [concat $quiet $held]]
             dict set channel kind row
             lappend channels $channel
             set right [expr {max($right, [dict get $drawn right])}]
@@ -134,7 +138,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach pin $pins {
             if {[lindex $pin 0] ni $used} {lappend used [lindex $pin 0]}
         }
-        set depth [expr {[track_count $used $quiet] * $::pausize::tile::track_pitch}]
+        set depth [expr {[track_count $used [concat $quiet $held]] * $::pausize::tile::track_pitch}]
         set unit_y [expr {$y + $depth + 2.3}]
         set placed {}
         foreach pin $pins {
@@ -145,7 +149,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         foreach column [lsearch -all $line *] {
             place cap_unit [expr {$x0 + $column * $cap_pitch}] $unit_y
         }
-        set channel [channel $placed [expr {$unit_y - 2.3}] down $quiet]
+        set channel [channel $placed [expr {$unit_y - 2.3}] down [concat $quiet $held]]
         dict set channel kind cap
         lappend channels $channel
         set right [expr {max($right, $x0 + [llength $line] * $cap_pitch)}]
@@ -154,7 +158,7 @@ proc ::pausize::integrator::tile {record out_dir} {
 
     # Risers near the pins of each net; capacitor nets pass between the units
     #
-    # Each gap between capacitor columns holds two risers, each 0.4 um from
+    # Each gap between capacitor columns holds two risers, each 0.45 um from
     # the wide met4 of the units beside it. The summing node, the top plate
     # of Cs and the output keep a gap each, because a riser beside them
     # through the array adds to Ci or Cs.
@@ -174,7 +178,7 @@ proc ::pausize::integrator::tile {record out_dir} {
         lappend names {*}[dict keys [dict get $channel tracks]]
     }
     set noisy [lsearch -all -inline -regexp [lsort -unique $names] $noisy_pattern]
-    set risers [place_risers $channels $ports $gaps $columns $quiet $noisy]
+    set risers [place_risers $channels $ports $gaps $columns $quiet $noisy $held {vsum}]
     foreach port $ports {
         if {![dict exists $risers $port]} {
             error "port '$port' is not connected to any device"
@@ -182,7 +186,7 @@ proc ::pausize::integrator::tile {record out_dir} {
     }
     set right [expr {max($right, [tcl::mathfunc::max {*}[dict values $risers]])}]
     draw_tracks $channels $risers
-    draw_risers $channels $risers $ports {vsum vbn vbr vbnc vbncr vbpc vbpr}
+    draw_risers $channels $risers $ports {vsum vbn vbr vbnc vbncr vbpc vbpr wake}
 
     # Write the layout
     file mkdir $out_dir

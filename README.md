@@ -128,6 +128,16 @@ Every switch is a transmission gate sized so that its time constant with the cap
 1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
 switches' junctions.
 
+While `pd` is high, every bias line and branch node is clamped to its rail and the `ibias` branch is open, and the
+block draws a few nanoamperes of leakage. After a power-down the lines must charge again before the OTA settles. A latch (`wake`) is
+set while `pd` is high and cleared when `rst` falls, and while it is set each line is cut from its branch and fed by
+a start-up branch of its own: a mirror of its reference branch at eight times the current into eight times the
+diode fingers, so that it charges at 16 uA to the level of its reference. Hold `rst` high for 0.6 us after `pd`
+falls. A conversion's own reset leaves the
+lines alone, because cutting the start-up branches disturbs the reference nodes for some tens of nanoseconds. The
+latch may power up in either state, so assert `pd` once after the supply comes up. `doc/power.md` gives the
+sequence and the figures with the runs that made them.
+
 While `rst` is high, Ci is shorted and the output is pulled to `vcm`, because the 8 uA of phase 1 cannot slew the
 output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV (a probe of the
 `dac` deck on an extracted layout of this work at tt, with `v(xdut.vsum)` written out), and the OTA
@@ -142,7 +152,9 @@ Each transistor is a whole number of unit fingers (`lib/devices.tcl`), drawn in 
 gm/ID table of a unit finger holds for every finger of the layout. The tiler (`lib/tile.tcl`) places the fingers in
 rows inside tap rings, with the input pair interleaved between dummies. Each row brings its pins up on met2 to
 horizontal met3 tracks in the channel above it, and met4 risers join the tracks of each net and carry the port
-labels.
+labels. The risers of the clocks, selects, reset and power-down keep away from the summing node, the top plate of
+Cs, the output and the held bias lines, and pass over none of the summing node's pins. Two other risers whose spans
+do not meet may share a column.
 
 The integrator's MiM units (`blocks/integrator/tile.tcl`) form an array four units wide inside a ring of dummy
 units. Ci takes the even squares of a checkerboard, and the odd squares pair up about the centre of the array and
@@ -156,6 +168,7 @@ The benches are run by the sign-off on the extracted netlist.
 |---|---|
 | `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
 | `settle` (`blocks/integrator/settle.tcl`) | `t_settle_ns`, the later of the times at which the output last leaves the band of +/- 1 mV around its end value, after a 1 V step up and then down, each in a phase 2 held for 197 ns, timed from the 50 % point of `phi2`; `i_active_ua`, the mean `vdd` current over ten 10 MHz cycles of alternating steps; and `kick_vbn_mv`, `kick_vbnc_mv` and `kick_vbpc_mv`, the largest excursion of each bias line in phase 2 |
+| `power` (`blocks/integrator/power.tcl`) | `i_off_na`, the mean `vdd` current from 1.5 us to 2.5 us of a run that is active until `pd` rises at 0.5 us, with the clocks stopped and the reference source on; and `t_wake_us`, from the fall of `pd` to the end of the first phase 2 after which every end-of-phase output lies within 1 mV of the same instance's own final value, with `rst` held high for 0.6 us and a 1 V step in every cycle after it. It prints the time at which each held line comes within 1 mV of its final level |
 | `dac` (`blocks/integrator/dac.tcl`) | `step_err_mv`, the worst error of the output step of the four DAC codes, each from reset, against Cs/Ci (vin - vref), with Csa, Csb and Ci read from the extracted netlist |
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
@@ -169,4 +182,5 @@ To run one bench while you design, use for example
 | `doc/design_review.rst` | every review finding, its fix and the test or run that covers it |
 | `doc/loop_range.md` | the incremental loop and the first integrator's range in it |
 | `doc/settling.md` | the tail that follows the phases, the held bias lines and the settling figures |
+| `doc/power.md` | power-down, the start-up branches and the wake-up figures |
 | `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |

@@ -65,11 +65,11 @@ every cycle, gave step errors of up to 94 mV at ff/85 C.
 
 ## Wake-up
 
-The held lines are slow to charge after power-down. Each charges only through its 2 uA branch, only while `phi1`
-is high, and into its decoupling, and `vbnc` and `vbpc` wait for `vbn`. In a probe of the extracted layout at tt,
+The held lines were slow to charge after power-down. Each charged only through its 2 uA branch, only while `phi1`
+was high, and into its decoupling, and `vbnc` and `vbpc` waited for `vbn`. In a probe of the extracted layout at tt,
 with `pd` falling at 0.1 us and the clocks running, `vbn` reached its level after about 1.1 us, `vbpc` after about
-2.1 us, and `vbnc` was still about 75 mV low at 3.1 us. The wake-up row asks for 2 us, so the power-down work must
-add a start-up path before its `power` bench can pass (design review S11).
+2.1 us, and `vbnc` was still about 75 mV low at 3.1 us. The start-up branches of the power-down work charge the
+lines at 16 uA in the reset that follows a power-down, and `doc/power.md` gives their figures.
 
 ## Tail boost against the tail that follows the phases
 
