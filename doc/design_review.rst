@@ -2,9 +2,10 @@ Design review
 =============
 
 This table holds every finding against the integrator plan and the pixel readout plan, from the first review of the
-architecture, the second review of the plan and the review of the loop change, with the fix and the test or sign-off
-run that covers it. The numbers follow the architecture's own review. A finding whose part is not built yet names
-the work that will add its coverage, and its row stays on ``signoff/pending`` until then.
+architecture, the second review of the plan, the review of the loop change and the review of the start-up change, and
+the findings of the project's own work, with the fix and the test or sign-off run that covers it. The numbers follow the
+architecture's own review. A finding whose part is not built yet names the work that will add its coverage, and its row
+stays on ``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
@@ -67,8 +68,9 @@ Findings of the first review
      - An ideal 2 uA source into an opened ``ibias`` branch drives the node to hundreds of volts.
      - serious
      - Every testbench feeds ``ibias`` from a PMOS current source biased by an ideal 2 uA reference.
-     - ``blocks/integrator/openloop.sp`` and ``blocks/integrator/dac.sp`` feed ``ibias`` this way, with the
-       reference diode on a supply of its own. The ``power`` bench, which opens the branch, is later work.
+     - ``blocks/integrator/openloop.sp``, ``dac.sp``, ``settle.sp`` and ``power.sp`` feed ``ibias`` this way, with
+       the reference diode on a supply of its own. The ``power`` bench opens the branch, and its rows ``i_off``
+       and ``i_off_at_corners`` read 2.6 nA to 4.4 nA in the CI run of commit e15eee3.
    * - 8
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
@@ -81,14 +83,18 @@ Findings of the first review
      - Wake-up judged against a second, always-on instance fails on the offset difference between the two.
      - serious
      - The final value is the same instance's own mean end-of-phase output, whose cycles must agree within 0.5 mV.
-     - Not covered yet. The ``power`` bench is later work (pending row ``integrator:spec:wake``).
+     - ``power`` bench, rows ``wake`` (30 samples at tt) and ``wake_at_corners``, 0.797 us everywhere in the CI run
+       of commit e15eee3. ``tests/power.test`` (final cycles 0.49 mV and 0.51 mV apart, a ramp that never
+       settles, an output just past and just inside the band).
    * - 10
      - The plan's benches would need 100 to 120 minutes of CI on 2 cores against 60.
      - serious
      - Simulated time is budgeted per bench, and CI prints the wall time of every step.
      - ``.ci/run`` prints the time of ``make``, of the tests and of the sign-off. The clean-clone run of the
        settling work took 560 s on 2 cores, 372 s of it in the sign-off, where the ``settle`` bench's 33 runs took
-       12.4 s to 17.4 s each.
+       12.4 s to 17.4 s each. The clean-clone run of commit e15eee3, which adds the ``power`` bench, took 2,055 s on
+       2 cores, 1,829 s of it in the sign-off, where a ``power`` run took 42.0 s to 68.3 s against its budget of
+       25 s and a ``settle`` run 29.4 s to 48.5 s.
    * - 11
      - The column line driving Cs directly is kicked by 0.28 V and recovers too slowly.
      - serious
@@ -437,9 +443,9 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - serious
      - The ``power`` bench runs its clocked part at a 1 ns step, and its off run, where nothing switches, at
        10 ns. The faults are to re-run the rows at the corners only.
-     - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. ``.ci/run`` prints
-       the wall time of every step, and ``doc/power.md`` gives the CI time of this landing on 2 cores. The faults
-       are later work (pending rows ``unbuilt:fault:*``).
+     - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. The CI run of commit
+       e15eee3 took 2,055 s on 2 cores (finding 10). A ``power`` run misses its budget of 25 s, taking 42.0 s to
+       68.3 s. The faults are later work (pending rows ``unbuilt:fault:*``).
    * - 32
      - With the power-down inverter's input cut, ngspice finds the floating gate singular, and a bench that does
        not converge does not catch the fault.
@@ -510,12 +516,12 @@ These were found while the start-up branches and the ``power`` bench were built.
        (sign-off run of an intermediate layout of this work).
      - moderate
      - No noisy riser passes over the summing node's pins in a channel it crosses. The riser pitch went from
-       1.0 um to 0.8 um, which keeps the block within its earlier width (66.5 um).
+       1.0 um to 0.8 um, which keeps the block narrower than before (66.8 um against 68.75 um).
      - ``dac_step`` at every corner. ``tests/tile.test`` (``tile-risers-17`` and ``tile-risers-18``). The remaining
        difference between the two middle codes at ff/85 C, about 6.5 mV, is not traced.
    * - W6
      - A ``rst`` edge inside the off current's window: the output swings from above ``vdd``, where it floats after
-       ``pd`` rises, to ``vcm``, and draws about 40 fC from ``vdd``. The window read 84 nA against 2.5 nA of
+       ``pd`` rises, to ``vcm``, and draws about 80 fC from ``vdd``. The window read 84 nA against 2.5 nA of
        leakage (``power`` bench at tt on an intermediate layout of this work).
      - moderate
      - ``rst`` rises 0.5 us into power-down, before the window.

@@ -63,7 +63,7 @@ Bphi2dn phi2d_n 0 v = {vdd} - v(phi2d)
 * reset
 *
 * rst rises 0.5 us into power-down, before the off current's window, because
-* the output's swing from above vdd to vcm draws about 40 fC from vdd. It is
+* the output's swing from above vdd to vcm draws about 80 fC from vdd. It is
 * held until the 30 ns reset of the cycle that starts 0.6 us after t0, and
 * every cycle from then on starts with a 30 ns reset. The held level ends
 * 10 ns into that reset, so the two never cross. With rst_held = 1, rst stays

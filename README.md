@@ -128,15 +128,14 @@ Every switch is a transmission gate sized so that its time constant with the cap
 1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
 switches' junctions.
 
-While `pd` is high, every bias line and branch node is clamped to its rail and the `ibias` branch is open, and the
-block draws a few nanoamperes of leakage. After a power-down the lines must charge again before the OTA settles. A latch (`wake`) is
-set while `pd` is high and cleared when `rst` falls, and while it is set each line is cut from its branch and fed by
-a start-up branch of its own: a mirror of its reference branch at eight times the current into eight times the
-diode fingers, so that it charges at 16 uA to the level of its reference. Hold `rst` high for 0.6 us after `pd`
-falls. A conversion's own reset leaves the
-lines alone, because cutting the start-up branches disturbs the reference nodes for some tens of nanoseconds. The
-latch may power up in either state, so assert `pd` once after the supply comes up. `doc/power.md` gives the
-sequence and the figures with the runs that made them.
+While `pd` is high, every bias line and branch node is clamped to its rail and the `ibias` branch is open, and the block
+draws a few nanoamperes of leakage. After a power-down the lines must charge again before the OTA settles. A latch
+(`wake`) is set while `pd` is high and cleared when `rst` falls, and while it is set each line is cut from its branch
+and fed by a start-up branch of its own, which mirrors its reference branch at eight times the current into eight
+times the diode fingers, so that the line charges at 16 uA to the level of its reference. Hold `rst` high for 0.6 us after `pd`
+falls. A conversion's own reset leaves the lines alone, because cutting the start-up branches disturbs the reference
+nodes for some tens of nanoseconds. The latch may power up in either state, so assert `pd` once after the supply comes
+up. `doc/power.md` gives the sequence and the figures with the runs that made them.
 
 While `rst` is high, Ci is shorted and the output is pulled to `vcm`, because the 8 uA of phase 1 cannot slew the
 output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV (a probe of the
