@@ -94,16 +94,15 @@ proc wait {pipe} {
 # Supply current of the off state from one operating point, in nA
 #
 # The deck is the bench's own with its control section replaced, so that
-# the sources and the netlist are the same. With wake_run set, the
-# operating point at 0 s has pd and rst high and the clocks in phase 1, the
-# state of the off current's window.
-proc operating_point {} {
+# the sources are the same. With wake_run set, the operating point at 0 s
+# has pd and rst high and the clocks in phase 1, the state of the off
+# current's window.
+proc operating_point {name cells} {
     variable scratch
     variable deck
-    variable netlist
-    set folder [file join $scratch op]
+    set folder [file join $scratch $name]
     file mkdir $folder
-    set text [::pausize::bench::deck $deck [header $folder] $netlist]
+    set text [::pausize::bench::deck $deck [header $folder] $cells]
     set control [string first "\n.control\n" $text]
     if {$control < 0} {
         error "$deck has no .control section"
@@ -112,22 +111,20 @@ proc operating_point {} {
     append text ".param rst_held=0\n.param stop_phase=1\n\n.control\nset num_threads=1\n" \
         "alterparam wake_run=1\nreset\nop\nlet i_op_na = -1e9 * i(vdd)\n" \
         "echo \"i_op_na = \$&i_op_na\"\n.endc\n.end\n"
-    set log [::pausize::bench::simulate $folder off_op $text]
+    set log [::pausize::bench::simulate $folder $name $text]
     return [dict get [::pausize::bench::measures $log i_op_na] i_op_na]
 }
 
-# Supply current of the off state with the power-down inverter's input cut
+# Write a copy of the schematic with the power-down inverter's input cut
 #
-# The copy of the schematic takes the inverter's gates off pd, so that its
-# input floats, as the power-down fault of the layout leaves it. The bench's
-# shunt on every node must give that netlist an operating point.
-proc cut_operating_point {} {
+# The copy takes the inverter's gates off pd, so that its input floats, as
+# the power-down fault of the layout leaves it. The bench's shunt on every
+# node must give that netlist an operating point.
+proc cut_netlist {} {
     variable scratch
-    variable deck
     variable netlist
-    set folder [file join $scratch cut]
+    set folder [file join $scratch cut_netlist]
     file mkdir $folder
-    set cut [file join $folder cells.spice]
     set lines {}
     set count 0
     foreach line [split [readText $netlist] \n] {
@@ -142,15 +139,9 @@ proc cut_operating_point {} {
     if {$count != 2} {
         error "found $count devices of the power-down inverter in $netlist, expected 2"
     }
-    writeText $cut [join $lines \n]
-    set text [::pausize::bench::deck $deck [header $folder] $cut]
-    set control [string first "\n.control\n" $text]
-    set text [string range $text 0 $control]
-    append text ".param rst_held=0\n.param stop_phase=1\n\n.control\nset num_threads=1\n" \
-        "alterparam wake_run=1\nreset\nop\nlet i_cut_ua = -1e6 * i(vdd)\n" \
-        "echo \"i_cut_ua = \$&i_cut_ua\"\n.endc\n.end\n"
-    set log [::pausize::bench::simulate $folder cut_op $text]
-    return [dict get [::pausize::bench::measures $log i_cut_ua] i_cut_ua]
+    set path [file join $folder cells.spice]
+    writeText $path [join $lines \n]
+    return $path
 }
 
 # Compare a figure with its estimate as a ratio
@@ -184,13 +175,13 @@ close $channel
 file mkdir $scratch
 set normal [start normal {}]
 set held [start held {RST_HELD 1}]
-set i_op [operating_point]
-set i_cut [cut_operating_point]
+set i_op [operating_point off_op $netlist]
+set i_cut [operating_point cut_op [cut_netlist]]
 set figures [wait $normal]
 set held_figures [wait $held]
 puts "power_sim: bench $figures"
 puts "power_sim: rst held $held_figures"
-puts "power_sim: off state operating point $i_op nA, with the inverter's input cut $i_cut uA"
+puts "power_sim: off state operating point $i_op nA, with the inverter's input cut $i_cut nA"
 
 # Off current against the operating point
 test power-sim-1.1 {the off current lies within a factor 1.6 of the off state's operating point at tt} -body {
@@ -206,7 +197,7 @@ test power-sim-1.2 {with the inverter's input cut the off state solves and draws
     # The shunt holds the floating input near vss, so the inverter's output
     # stands high: the PMOS clamps let go and the ibias branch stays closed,
     # and the reference current of about 2 uA flows into the clamped vbr.
-    expr {$i_cut > 1.0}
+    expr {$i_cut > 1000.0}
 } -result 1
 
 # Line charging against the sizing's estimate
