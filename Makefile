@@ -2,13 +2,14 @@
 
 PAUSIZE := tclsh bin/pausize
 SIGNOFF := signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 STAMP = @date +%s > build/.step_start
 ELAPSED = @echo "time: $(1) $$(( $$(date +%s) - $$(cat build/.step_start) )) s"
 
 SIZE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator.limits.toml \
 	lib/size.tcl lib/record.tcl bin/pausize blocks/integrator/size.tcl
 
-.PHONY: all tables size netlist tile test check signoff bench clean FORCE
+.PHONY: all tables size netlist tile test check signoff bench picture datasheet clean FORCE
 
 all: build/gds/integrator.gds build/integrator/integrator.spice
 
@@ -55,6 +56,14 @@ signoff:
 
 bench: build/tables/done
 	tclsh bench/tables.tcl
+
+picture: build/gds/integrator.gds
+	$(PYTHON_EXE) doc/layout_picture.py build/gds/integrator.gds doc/integrator_layout.png
+
+# The figure tables of the datasheet come from the last sign-off run
+datasheet:
+	tclsh doc/datasheet.tcl -into doc/integrator.md build/signoff/integrator/spec \
+		signoff/integrator.limits.toml signoff/integrator.toml
 
 clean:
 	rm -rf build

@@ -49,14 +49,27 @@ Findings of the first review
      - ``.noise`` with fully-on thick-oxide switches reads too low or nan, because the kit gives such a switch
        negative thermal noise.
      - serious
-     - The ``noise`` bench is to replace each closed switch with a resistor of its probed on-resistance and to fail on
-       nan.
-     - Not covered yet. The ``noise`` bench is later work (pending row ``integrator:spec:noise``).
+     - The ``noise`` bench finds each closed switch from the levels of its gate's control net, probes it with
+       1 uA each way from one DC sweep, and runs ``.noise`` on a copy of the netlist in which each closed pair is a
+       resistor of its probed value. It fails on nan, on a missing value, on an unparsed line and on a negative part
+       above 1 % of the total.
+     - ``noise`` bench, rows ``noise`` (30 samples at tt) and ``noise_at_corners``, in the local sign-off of the
+       noise work. ``tests/noise.test``: the method on one RC against kT/C within 5 %, one switch's probed
+       resistance against a separate operating point with 5 mV across it (815.4 Ohm against 819.4 Ohm), and nan,
+       missing, twice-given and unparsed values, a missing required switch and unparsed netlist lines, which fail.
+       On the layout of commit e15eee3 at tt, ``.noise`` with the switches as transistors gave 104.3 uV across Ci
+       and the bench 106.0 uV.
    * - 5
      - Noise at ff/85 C with cap low totals about 146 uV against 150 uV.
      - serious
-     - The sizing is to keep 10 % margin on noise at that corner, buying settling time with the phase 2 current.
-     - Not covered yet. The ``noise`` bench at ff/85 C is later work.
+     - ``pausize size integrator`` estimates the noise at every corner and at ss/85 C and checks 10 % margin
+       (135 uV). The mirror went from gm/ID 11 to 7, which took the noise at ff/85 C from 145.3 uV to 140.6 uV.
+       The 135 uV target is missed, and three recorded attempts are in "Noise of the first integrator", section
+       "Sizing for margin".
+     - ``noise_at_corners`` at ff/85 C, 140.6 uV in the local sign-off of the noise work. ``tests/size.test``
+       (``size-noise-1``, the estimate against the hand formula, and ``size-noise-2``, the estimate at tt within
+       15 % under the bench), and the margin check in both orders and just past 135 uV (``size-margin-5`` to
+       ``size-margin-7``).
    * - 6
      - An opened power-down net can leave the off current under the limit, so the fault would go unseen.
      - serious
@@ -527,6 +540,82 @@ These were found while the start-up branches and the ``power`` bench were built.
      - ``rst`` rises 0.5 us into power-down, before the window.
      - ``i_off`` rows. ``tests/power_sim.test`` (``power-sim-1.1``, the off current against an operating point of
        the off state).
+
+Findings of the noise work
+--------------------------
+
+These were found while the ``noise`` bench was built and the integrator was sized again for noise and for the row
+at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of a candidate sizing of this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The first probe of 10 uA drove the series hold switch of ``vbpc``, whose PMOS passes ``vbpr`` with little
+       drive, 1.9 V off its operating point, and it read 194 kOhm at ss/-20 C, past the 100 kOhm that counted as
+       closed. A probe of 1 uA with ``reltol=1e-6`` and ``vntol=1e-10`` then failed to converge in 6 of 33 runs of
+       the sign-off.
+     - moderate
+     - The probe is 1 uA with ``reltol=1e-5``, which resolves the bank switch's 95 Ohm and converges in every run,
+       and a pair counts as closed under 1 MOhm. The same switch reads 30.3 kOhm at ss/-20 C.
+     - ``noise`` rows, all 33 runs. ``tests/noise.test`` (``noise-6.1`` to ``noise-6.3``, 0 Ohm, a negative value
+       and a value just past 1 MOhm).
+   * - N2
+     - A phase 1 tail of 2 uA settled at ss and 85 C in 43.8 ns, but the ``dac`` step error rose to 30.5 mV to
+       39.9 mV, because the OTA at 2 uA cannot settle the kick of the reset switches in the 20 ns between the end
+       of ``rst`` and ``phi2``.
+     - serious
+     - The phase 1 tail stays at 8 uA.
+     - ``dac_step`` at every corner, 3.1 mV to 4.9 mV in the local sign-off of the noise work.
+   * - N3
+     - An input pair at L = 0.5 um settles faster, but the DC gain fell to 64.3 dB to 66.5 dB, while the sizing
+       estimated 71.9 dB to 75.6 dB for it.
+     - serious
+     - The pair stays at L = 1 um. The sizing's gain estimate holds only for the lengths it was compared at.
+     - ``dc_gain`` and ``dc_gain_at_corners``, 84.3 dB to 89.4 dB in the local sign-off of the noise work.
+   * - N4
+     - The active current of the 30 samples spreads by 1.5 uA (sigma) about the tt figure, set by the mismatch of
+       the single reference finger ``mref``. A reference of four times the area cut the sigma to 0.87 uA, but an
+       L = 4 um reference moved the mirror ratio with the corner and a stacked L = 2 um reference raised every
+       mirrored current by about 9 %.
+     - moderate
+     - None kept. The spread is what limits the phase 2 current, and the attempts are in "Settling of the first integrator", section "Settling at ss and 85 C".
+     - ``i_active``, at most 55.8 uA over 30 samples in the local sign-off of the noise work.
+   * - N5
+     - The row ``settle_slow_hot``: 51.2 ns at ss and 85 C against 45 ns. Every sizing that met it broke the
+       ``dac_step``, ``dc_gain`` or ``i_active`` row or came within 1 uA of 60 uA.
+     - serious
+     - None. The row stays on ``signoff/pending`` with its figure, and the three recorded attempts and the
+       analysis are in "Settling of the first integrator", section "Settling at ss and 85 C".
+     - ``settle_slow_hot`` in every sign-off, printed as missed.
+   * - N6
+     - The sizing's 10 % margin on noise at ff/85 C: 140.6 uV against 135 uV. The pair alone leaves about 53 uV for
+       every other source.
+     - moderate
+     - The mirror at gm/ID 7 took 4.7 uV off. Three recorded attempts are in "Noise of the first integrator", section "Sizing for margin". The row itself
+       passes with 6 % margin.
+     - ``noise_at_corners`` at ff/85 C.
+   * - N7
+     - The sizing's estimates err low where the bench is binding: settling at ss and 85 C 39.9 ns against 51.2 ns,
+       and noise at ff/85 C 132.2 uV against 140.6 uV, so the sizing reports both margins as kept.
+     - moderate
+     - The summary names what the noise estimate holds (the pair, the mirror and kT/Cs), and the documents give
+       the bench's figures beside the estimates.
+     - ``tests/size.test`` (``size-settle-1``, ``size-noise-2``), against the ``settle`` and ``noise`` figures at tt
+       in ``tests/cases``.
+   * - N8
+     - The ``.noise`` sweep starts at 1 kHz, as the plan defines it. Starting at 10 Hz raised the noise across Ci
+       by 8.8 % in V2 at tt on the schematic, all of it flicker noise (a trial of this work).
+     - minor
+     - None. Each conversion starts with a reset and lasts 35 us, so noise below a few kilohertz is largely taken
+       out by the reset.
+     - "Noise of the first integrator", section "How the bench measures it".
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

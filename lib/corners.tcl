@@ -2,6 +2,7 @@
 
 namespace eval ::pausize::corners {
     variable corners [dict create]
+    variable derived [dict create]
     variable source ""
 }
 
@@ -117,6 +118,7 @@ proc ::pausize::corners::parse {path} {
 
     set top [dict create]
     set arrays [dict create]
+    set tables [dict create]
     set current top
     set table [dict create]
     set number 0
@@ -130,13 +132,17 @@ proc ::pausize::corners::parse {path} {
             continue
         }
 
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(?:#.*)?$} $line -> name]} {
-            if {$current eq "top"} {
-                set top $table
+        if {[regexp {^\[(\[?)\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(?:#.*)?$} $line -> double name]
+                && ($double eq "") == ![regexp {\]\]\s*(?:#.*)?$} $line]} {
+            store $current $table top arrays tables
+            if {$double eq ""} {
+                if {[dict exists $tables $name]} {
+                    error "$where: table '$name' is given twice"
+                }
+                set current [list table $name]
             } else {
-                dict lappend arrays [lindex $current 1] $table
+                set current [list array $name]
             }
-            set current [list array $name]
             set table [dict create]
             continue
         }
@@ -153,17 +159,24 @@ proc ::pausize::corners::parse {path} {
         dict set table $key [value $text $where]
     }
 
-    if {$current eq "top"} {
-        set top $table
-    } else {
-        dict lappend arrays [lindex $current 1] $table
+    store $current $table top arrays tables
+    return [dict create top $top arrays $arrays tables $tables]
+}
+
+# File a finished table as the top level, one entry of an array or a plain table
+proc ::pausize::corners::store {current table topVar arraysVar tablesVar} {
+    upvar 1 $topVar top $arraysVar arrays $tablesVar tables
+    switch -- [lindex $current 0] {
+        top {set top $table}
+        array {dict lappend arrays [lindex $current 1] $table}
+        table {dict set tables [lindex $current 1] $table}
     }
-    return [dict create top $top arrays $arrays]
 }
 
 # Load the corners of a limits file
 proc ::pausize::corners::load {path} {
     variable corners
+    variable derived
     variable source
 
     set parsed [parse $path]
@@ -192,9 +205,60 @@ proc ::pausize::corners::load {path} {
         dict set loaded $name $corner
     }
 
+    # Corners that a row adds at other temperatures
+    #
+    # A row such as settle_slow_hot holds its figure at a corner moved to
+    # another temperature. Each such case is named after its corner and
+    # temperature (ss_cold_t85) and keeps the corner's other settings.
+    set extra [dict create]
+    if {[dict exists $parsed arrays spec]} {
+        foreach row [dict get $parsed arrays spec] {
+            if {![dict exists $row at]} continue
+            set at [dict get $row at]
+            set keys [dict keys $at]
+            if {$keys ne "temp"} {
+                error "row '[dict get $row name]' of '$path' moves [join $keys {, }], only temp is read"
+            }
+            set bases [expr {[dict exists $row corners] ? [dict get $row corners] : [dict keys $loaded]}]
+            foreach base $bases {
+                if {![dict exists $loaded $base]} {
+                    error "row '[dict get $row name]' of '$path' names unknown corner '$base'"
+                }
+                foreach temp [dict get $at temp] {
+                    if {![string is double -strict $temp]} {
+                        error "row '[dict get $row name]' of '$path': temp $temp is not a number"
+                    }
+                    if {$temp == [dict get $loaded $base temp]} continue
+                    set name [format "%s_t%s" $base [string map {- m . p} $temp]]
+                    set corner [dict get $loaded $base]
+                    dict set corner name $name
+                    dict set corner temp $temp
+                    dict set corner base $base
+                    dict set extra $name $corner
+                }
+            }
+        }
+    }
+
     set corners $loaded
+    set derived $extra
     set source $path
     return [dict keys $corners]
+}
+
+# List the corners that rows add at other temperatures
+proc ::pausize::corners::derived {} {
+    variable derived
+    variable source
+    if {$source eq ""} {
+        error "no corner file loaded"
+    }
+    return [dict keys $derived]
+}
+
+# List every corner, the signed-off ones first
+proc ::pausize::corners::all {} {
+    return [list {*}[names] {*}[derived]]
 }
 
 # List the corner names in file order
@@ -210,12 +274,16 @@ proc ::pausize::corners::names {} {
 # Return one corner as a dict
 proc ::pausize::corners::get {name} {
     variable corners
+    variable derived
     variable source
     if {$source eq ""} {
         error "no corner file loaded"
     }
+    if {[dict exists $derived $name]} {
+        return [dict get $derived $name]
+    }
     if {![dict exists $corners $name]} {
-        error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+        error "unknown corner '$name' (known: [join [all] {, }])"
     }
     return [dict get $corners $name]
 }
@@ -223,5 +291,6 @@ proc ::pausize::corners::get {name} {
 # Tell whether a corner is loaded
 proc ::pausize::corners::exists {name} {
     variable corners
-    return [dict exists $corners $name]
+    variable derived
+    return [expr {[dict exists $corners $name] || [dict exists $derived $name]}]
 }

@@ -78,11 +78,62 @@ test corners-1.6 {the locked limits with their settle_slow_hot row load} -body {
     list [names] [dict get $row corners] [dict get $row at temp]
 } -result {{tt ss_cold ff_hot} ss_cold 85}
 
+# Corners that rows add at other temperatures
+test corners-1.7 {the settle_slow_hot row adds ss_cold at 85 C after the signed-off corners} -body {
+    load $limits
+    set corner [get ss_cold_t85]
+    list [derived] [all] [dict get $corner temp] [dict get $corner process] [dict get $corner cap] \
+        [dict get $corner base] [exists ss_cold_t85] [names]
+} -result {ss_cold_t85 {tt ss_cold ff_hot ss_cold_t85} 85 ss high ss_cold 1 {tt ss_cold ff_hot}}
+
+# Write a limits file with two corners and one row at other temperatures
+proc moved_file {name row} {
+    return [limits_file $name "
+\[\[corner\]\]
+name = \"tt\"
+process = \"tt\"
+vdd = 3.3
+temp = 27
+
+\[\[corner\]\]
+name = \"ss_cold\"
+process = \"ss\"
+vdd = 3.3
+temp = -20
+
+\[\[spec\]\]
+name = \"moved\"
+$row
+"]
+}
+
+test corners-1.8 {a row without corners moves every corner, and a temperature of its own adds none} -body {
+    load [moved_file every.toml "at = {temp = \[-20, 85\]}"]
+    list [derived] [dict get [get tt_tm20] temp] [dict get [get ss_cold_t85] base]
+} -result {{tt_tm20 tt_t85 ss_cold_t85} -20 ss_cold}
+
+test corners-1.9 {a row at a fractional temperature gets a name without a dot} -body {
+    load [moved_file fraction.toml "corners = \[\"tt\"\]\nat = {temp = \[85.5\]}"]
+    derived
+} -result tt_t85p5
+
+test corners-2.15 {a row that moves more than the temperature fails} -body {
+    load [moved_file supply.toml "at = {temp = \[85\], vdd = \[3.0\]}"]
+} -returnCodes error -match glob -result {row 'moved' of '*supply.toml' moves temp, vdd, only temp is read}
+
+test corners-2.16 {a row that names an unknown corner fails} -body {
+    load [moved_file unknown.toml "corners = \[\"nokit\"\]\nat = {temp = \[85\]}"]
+} -returnCodes error -match glob -result {row 'moved' of '*unknown.toml' names unknown corner 'nokit'}
+
+test corners-2.17 {a row whose temperature is not a number fails} -body {
+    load [moved_file hot.toml "at = {temp = \[\"hot\"\]}"]
+} -returnCodes error -match glob -result {row 'moved' of '*hot.toml': temp hot is not a number}
+
 # Faulty inputs
 test corners-2.1 {an unknown corner fails and lists the known ones} -body {
     load $limits
     get nokit
-} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot)}
+} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot, ss_cold_t85)}
 
 test corners-2.2 {a missing limits file fails} -body {
     load [file join $root signoff nokit.limits.toml]
@@ -122,9 +173,19 @@ test corners-2.9 {a supply that is not a number fails} -body {
         "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 27\n"]
 } -returnCodes error -match glob -result {corner 'tt' of '*textvdd.toml': vdd is not a number}
 
-test corners-2.10 {a plain table header is not supported} -body {
-    load [limits_file plain.toml "\[corner\]\nname = \"tt\"\n"]
-} -returnCodes error -match glob -result {*plain.toml:2: unsupported table header '\[corner\]'}
+test corners-1.10 {a plain table reads as a table of its own} -body {
+    set path [limits_file plain.toml "name = \"x\"\n\[library\]\ncells = \[\"integrator\"\]\n\[\[corner\]\]\nname = \"tt\"\n"]
+    set parsed [parse $path]
+    list [dict get $parsed top] [dict get $parsed tables library cells] [dict get [lindex [dict get $parsed arrays corner] 0] name]
+} -result {{kind analog name x} integrator tt}
+
+test corners-2.10 {a plain table given twice fails} -body {
+    parse [limits_file plain_twice.toml "\[library\]\ncells = 1\n\[library\]\nlayout = 2\n"]
+} -returnCodes error -match glob -result {*plain_twice.toml:4: table 'library' is given twice}
+
+test corners-2.18 {a table header with unequal brackets fails} -body {
+    parse [limits_file brackets.toml "\[\[corner\]\nname = \"tt\"\n"]
+} -returnCodes error -match glob -result {*brackets.toml:2: unsupported table header '\[\[corner\]'}
 
 test corners-2.12 {an array without its closing bracket fails} -body {
     load [limits_file open_array.toml "\[\[corner\]\]\nname = \"tt\"\ncorners = \[\"tt\", 1\n"]

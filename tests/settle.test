@@ -7,6 +7,7 @@ namespace eval ::settle::test {
 
     variable here [file dirname [file normalize [info script]]]
     variable script [file join $here .. blocks integrator settle.tcl]
+    variable settle_deck [file join $here .. blocks integrator settle.sp]
     variable cases [file join $here cases settle]
     variable root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         settle-[pid]-[clock milliseconds]]
@@ -362,9 +363,9 @@ test settle-7.1 {a run prints every figure of its waveform and the active curren
     list $code $errors [lsort [dict keys $values]] \
         [near $values [list t_up_ns [expr {90 + 10 * 0.05 / 1.05 - 50.25}] t_down_ns 24.75 \
             t_settle_ns [expr {90 + 10 * 0.05 / 1.05 - 50.25}] vout_up_v 2.3 vout_down_v 1.3 \
-            kick_vbn_mv 14 kick_vbnc_mv 25 kick_vbpc_mv 10 i_active_ua 52.5] 0.001] \
+            kick_vbn_mv 14 kick_vbnc_mv 25 kick_vbpc_mv 10 i_active_ua 52.5 i_clock_ua 15.1] 0.001] \
         [regexp -line {^settle: ngspice ran in [0-9.]+ s$} $output]
-} -result {0 {} {i_active_ua kick_vbn_mv kick_vbnc_mv kick_vbpc_mv t_down_ns t_settle_ns t_up_ns vout_down_v vout_up_v} ok 1}
+} -result {0 {} {i_active_ua i_clock_ua i_select_ua kick_vbn_mv kick_vbnc_mv kick_vbpc_mv t_down_ns t_settle_ns t_up_ns vout_down_v vout_up_v} ok 1}
 
 test settle-7.2 {the deck written to the run folder includes the header and netlist} -body {
     set text [readText [file join $root figures settle.sp]]
@@ -390,6 +391,10 @@ test settle-7.6 {a run whose log lacks the active current fails} -body {
     refused no-current wave_outside.txt [readText [file join $cases log_missing.txt]]
 } -result {1 0 {settle: 0 lines of i_active_ua in the log, expected 1}}
 
+test settle-7.10 {a run whose log lacks the clock current fails} -body {
+    refused no-clock wave_outside.txt [regsub -line {^i_clock_ua = .*$} $good {}]
+} -result {1 0 {settle: 0 lines of i_clock_ua in the log, expected 1}}
+
 test settle-7.7 {a run with a garbled waveform fails} -body {
     refused garbled wave_fields.txt $good
 } -match glob -result {1 0 {settle: *line 14 has 4 fields, the header has 5}}
@@ -407,6 +412,40 @@ test settle-7.9 {a run without SIGNOFF_DIR fails} -body {
         array set ::env $saved
     }
 } -result {1 {settle: SIGNOFF_DIR is not set}}
+
+# Clock current against C V f
+#
+# The deck's own measurement of the clock and select drivers runs on a
+# capacitor at each source. Each of the nine clock and reset sources drives
+# 0.1 pF to 1.0 pF in 0.1 pF steps, 4.5 pF in all, and rst toggles like the
+# clocks here, so they draw 4.5 pF * 3.3 V * 10 MHz = 148.5 uA. The selects
+# drive 1 pF each at 5 MHz, 33 uA. A factor of 2 or a swapped sign lies far
+# outside 2 %.
+test settle-9.1 {the deck's clock and select current is C V f of capacitors on its sources} -body {
+    set text [readText $::settle::test::settle_deck]
+    set first [string first "* mean current that the clock" $text]
+    set last [string first {echo "i_select_ua} $text]
+    if {$first < 0 || $last < 0} {
+        error "settle.sp has no clock current measurement"
+    }
+    set last [expr {[string first \n $text $last] - 1}]
+    set lines [list "* clock current of capacitors" ".option method=gear"]
+    set index 0
+    foreach source {Vphi1 Vphi1n Vphi1d Vphi1dn Vphi2 Vphi2n Vphi2d Vphi2dn Vrst} {
+        incr index
+        set node [string tolower [string range $source 1 end]]
+        lappend lines "$source $node 0 pulse(0 3.3 [expr {5 * $index}]n 0.5n 0.5n 49.5n 100n)" \
+            "C$node $node 0 [expr {0.1 * $index}]p"
+    }
+    lappend lines "Vdaca daca 0 pulse(0 3.3 3n 0.5n 0.5n 99.5n 200n)" "Cdaca daca 0 1p" \
+        "Vdacb dacb 0 pulse(3.3 0 3n 0.5n 0.5n 99.5n 200n)" "Cdacb dacb 0 1p" \
+        ".control" "set num_threads=1" "tran 0.1n 1100n" [string range $text $first $last] ".endc" ".end" ""
+    set folder [file join $root clock]
+    file mkdir $folder
+    set log [::pausize::bench::simulate $folder clock [join $lines \n]]
+    set values [::pausize::bench::measures $log {i_clock_ua i_select_ua}]
+    list [within [dict get $values i_clock_ua] 148.5 2.97] [within [dict get $values i_select_ua] 33.0 0.66]
+} -result {ok ok}
 
 # Committed waveforms
 test settle-8.1 {the waveform cases are what generate.tcl writes} -body {

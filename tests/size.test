@@ -225,7 +225,7 @@ test size-record-8 {a select is passed only while its code is chosen} -constrain
 
 test size-record-4 {the tail carries about 8 uA in phase 1 and about 80 uA in phase 2} -constraints tables -body {
     set off {}
-    foreach corner [::pausize::corners::names] {
+    foreach corner [::pausize::corners::all] {
         set hold [dict get $record corners $corner devices mtail id]
         set phase2 [dict get $record corners $corner figures itail_phase2_ua]
         if {abs($hold - 8e-6) > 1.6e-6 || $phase2 < 60 || $phase2 > 100} {
@@ -358,37 +358,98 @@ test size-settle-2 {the phase-weighted mean current at tt is within 20 % of the 
     expr {abs($estimate - $measured) / $measured < 0.2}
 } -result 1
 
-test size-settle-3 {the sizing keeps 10 % margin on settling at its worst corner} -constraints tables -body {
-    set margin [dict get $record margin]
-    list [dict get $margin kept] [dict get $margin limit_ns]
-} -result {1 40.5}
+test size-settle-3 {the sizing keeps 10 % margin on settling at its worst corner, ss and 85 C} -constraints tables -body {
+    set margin [dict get $record margin settle]
+    list [dict get $margin kept] [dict get $margin limit] [dict get $margin corner]
+} -result {1 40.5 ss_cold_t85}
 
-# Margin of a record with given settling times
-proc settling_record {times} {
+test size-settle-4 {the sizing predicts ss_cold at 85 C beside the signed-off corners} -constraints tables -body {
+    list [dict keys [dict get $record corners]] \
+        [expr {[dict get $record corners ss_cold_t85 figures t_settle_ns] \
+            > [dict get $record corners ss_cold figures t_settle_ns]}]
+} -result {{tt ss_cold ff_hot ss_cold_t85} 1}
+
+# Noise estimate
+#
+# The pair and the mirror give 2 gamma kT (1 + gm7/gm1) (1 - beta)^2 / (beta
+# CL) across Ci, and kT/Cs is added at the input. At tt, T is 300.15 K and Cs
+# is the twelve MiM units of the record.
+test size-noise-1 {the noise estimate at tt is the hand formula of its own figures} -constraints tables -body {
+    set figures [dict get $record corners tt figures]
+    set noise [dict get $figures noise]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set cs [expr {12e-15 * [dict get $record cap_unit fF]}]
+    set beta [dict get $figures beta]
+    set across [expr {2 * $kt * (1 + [dict get $noise mirror_ratio]) * (1 - $beta) ** 2 \
+        / ($beta * 1e-12 * [dict get $figures cload_phase2_pf])}]
+    set hand [expr {1e6 * sqrt($across + $kt / $cs)}]
+    puts [format "size.test: noise at tt, estimate %.2f uV, hand %.2f uV, kT/Cs %.2f uV" \
+        [dict get $noise vn_in_uv] $hand [expr {1e6 * sqrt($kt / $cs)}]]
+    list [expr {abs([dict get $noise vn_in_uv] - $hand) < 0.01}] \
+        [expr {abs([dict get $noise vn_ktc_uv] - 1e6 * sqrt($kt / $cs)) < 0.01}]
+} -result {1 1}
+
+# Figures of the noise bench at tt, for the comparison below
+set noise_tt [dict create]
+set channel [open [file join $root tests cases noise bench_tt.txt]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+        dict set noise_tt $name $value
+    }
+}
+close $channel
+
+test size-noise-2 {the noise estimate at tt errs low against the bench, by under 15 %} -constraints tables -body {
+    set estimate [dict get $record corners tt figures noise vn_in_uv]
+    set measured [dict get $noise_tt vn_in_uv]
+    puts [format "size.test: noise at tt, estimate %.1f uV, bench %.1f uV" $estimate $measured]
+    expr {$estimate <= $measured && $estimate > 0.85 * $measured}
+} -result 1
+
+# Margin of a record with given settling times and noise
+proc margin_record {times {noise {}}} {
     set record [dict create]
     dict for {corner time} $times {
         dict set record corners $corner figures t_settle_ns $time
+        dict set record corners $corner figures noise vn_in_uv \
+            [expr {[dict exists $noise $corner] ? [dict get $noise $corner] : 100.0}]
     }
     return $record
 }
 
 test size-margin-1 {the margin is judged at the slower corner, listed first} -body {
-    set margin [::pausize::integrator::margin [settling_record {ss_cold 40.6 ff_hot 30.0}]]
+    set margin [dict get [::pausize::integrator::margin [margin_record {ss_cold 40.6 ff_hot 30.0}]] settle]
     list [dict get $margin corner] [dict get $margin kept]
 } -result {ss_cold 0}
 
 test size-margin-2 {the margin is judged at the slower corner, listed last} -body {
-    set margin [::pausize::integrator::margin [settling_record {ff_hot 30.0 ss_cold 40.6}]]
+    set margin [dict get [::pausize::integrator::margin [margin_record {ff_hot 30.0 ss_cold 40.6}]] settle]
     list [dict get $margin corner] [dict get $margin kept]
 } -result {ss_cold 0}
 
 test size-margin-3 {a time just inside 40.5 ns keeps the margin} -body {
-    dict get [::pausize::integrator::margin [settling_record {tt 40.4 ff_hot 12.0}]] kept
+    dict get [::pausize::integrator::margin [margin_record {tt 40.4 ff_hot 12.0}]] settle kept
 } -result 1
 
 test size-margin-4 {a record without settling figures fails} -body {
-    ::pausize::integrator::margin [dict create corners {tt {figures {}}}]
+    ::pausize::integrator::margin [dict create corners {tt {figures {noise {vn_in_uv 100}}}}]
 } -returnCodes error -match glob -result {*t_settle_ns*}
+
+test size-margin-5 {the noise margin is judged at the noisier corner in either order} -body {
+    set first [dict get [::pausize::integrator::margin \
+        [margin_record {ff_hot 30.0 tt 30.0} {ff_hot 135.1 tt 120.0}]] noise]
+    set last [dict get [::pausize::integrator::margin \
+        [margin_record {tt 30.0 ff_hot 30.0} {tt 120.0 ff_hot 135.1}]] noise]
+    list [dict get $first corner] [dict get $first kept] [dict get $last corner] [dict get $last kept]
+} -result {ff_hot 0 ff_hot 0}
+
+test size-margin-6 {noise just inside 135 uV keeps the margin} -body {
+    dict get [::pausize::integrator::margin [margin_record {tt 30.0} {tt 134.9}]] noise kept
+} -result 1
+
+test size-margin-7 {a record without a noise estimate fails} -body {
+    ::pausize::integrator::margin [dict create corners {tt {figures {t_settle_ns 30}}}]
+} -returnCodes error -match glob -result {*noise*}
 
 # Simulate a transmission gate's on-resistance with ngspice at one level
 proc simulated_resistance {corner fingers level} {

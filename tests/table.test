@@ -156,7 +156,7 @@ test table-3.8 {an unknown corner fails before any file is read} -body {
     small table_small k1
     forget
     load [file join $cases table_small] nokit k1 text
-} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot)}
+} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot, ss_cold_t85)}
 
 # Current solving
 test table-4.1 {vgs_for_id solves a current just inside the top of the range} -body {
@@ -464,7 +464,7 @@ test table-6.9 {a table built for other unit finger numbers fails} -body {
 test table-6.10 {a lookup at corner nokit fails} -body {
     dir $tables
     at nokit n1 1.2 1.0 0
-} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot)}
+} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss_cold, ff_hot, ss_cold_t85)}
 
 # Binary form of the small table
 proc binary_case {name} {

@@ -79,5 +79,26 @@ tran 1n 1100n
 meas tran vdd_mean avg i(vdd) from=100n to=1100n
 let i_active_ua = -1e6 * vdd_mean
 echo "i_active_ua = $&i_active_ua"
+
+* mean current that the clock and select drivers deliver
+*
+* Each driver's supply gives only the charge that flows into the block, so
+* only the part of each source's current that leaves the source is counted.
+* The select lines are charged from phi2d and phi2d_n. daca and dacb are
+* held in this run, so they deliver only leakage.
+let clocks = 0 * time
+foreach source Vphi1 Vphi1n Vphi1d Vphi1dn Vphi2 Vphi2n Vphi2d Vphi2dn Vrst
+  let clocks = clocks + (abs(i($source)) - i($source)) / 2
+end
+let selects = 0 * time
+foreach source Vdaca Vdacb
+  let selects = selects + (abs(i($source)) - i($source)) / 2
+end
+meas tran clock_mean avg clocks from=100n to=1100n
+meas tran select_mean avg selects from=100n to=1100n
+let i_clock_ua = 1e6 * clock_mean
+let i_select_ua = 1e6 * select_mean
+echo "i_clock_ua = $&i_clock_ua"
+echo "i_select_ua = $&i_select_ua"
 .endc
 .end

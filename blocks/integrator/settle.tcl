@@ -148,7 +148,7 @@ proc ::pausize::settle::main {arguments} {
 
     # Read the figures and the current
     set figures [figures [::pausize::bench::waveform $path]]
-    set figures [dict merge $figures [::pausize::bench::measures $log i_active_ua]]
+    set figures [dict merge $figures [::pausize::bench::measures $log {i_active_ua i_clock_ua i_select_ua}]]
 
     # Print the figures once all of them are known
     dict for {name value} $figures {

@@ -16,7 +16,7 @@ namespace eval ::pausize::integrator {
         gmid_input 16.2 \
         gmid_ncascode 15.0 \
         gmid_pcascode 12.0 \
-        gmid_mirror 11.0 \
+        gmid_mirror 7.0 \
         tau_max 1e-9 \
         switch_node_pF 0.2 \
         cap_density_fF 2.0 \
@@ -33,6 +33,9 @@ namespace eval ::pausize::integrator {
         settle_margin 0.1 \
         startup_ratio 8 \
         startup_band_V 1e-3 \
+        noise_gamma 1.0 \
+        noise_limit_uV 150.0 \
+        noise_margin 0.1 \
     ]
 
     # Transmission gates as nets, gate signals, switched capacitor and signal
@@ -553,11 +556,45 @@ proc ::pausize::integrator::settling {record corner bias} {
     set band [dict get $targets settle_band_V]
     set settling [expr {$tau * log(max(1.0, min($linear, $step) / $band))}]
     return [dict create gm1_phase2_us [expr {1e6 * $gm1}] itail_phase2_ua [expr {1e6 * $itail}] \
+        gm1_static_us [expr {1e6 * $gm(0)}] cs_pf [expr {1e12 * $cs}] ci_pf [expr {1e12 * $ci}] \
         beta $beta cload_phase2_pf [expr {1e12 * $cload}] \
         ugf_hz [expr {$gm1 / (2 * acos(-1) * $cload)}] \
         ugf_static_hz [expr {$gm(0) / (2 * acos(-1) * $cload)}] tau_ns [expr {1e9 * $tau}] \
         t_slew_ns [expr {1e9 * $slewing}] t_linear_ns [expr {1e9 * $settling}] \
         t_settle_ns [expr {1e9 * ($slewing + $settling)}]]
+}
+
+# Noise per sample at one corner
+#
+# The pair and the mirror are taken in phase 2 without the kick, as in the
+# noise bench's operating point. Across Ci they give 2 gamma kT (1 + gm7/gm1)
+# (1 - beta)^2 / (beta CL), the thermal noise of both halves within the
+# closed-loop bandwidth, and kT/Cs of the phase 1 sampling is added at the
+# input. The cascodes, the bank, the switches and the held lines are left
+# out, so the estimate errs low.
+proc ::pausize::integrator::noise {record corner bias settle} {
+    variable targets
+    set boltzmann 1.380649e-23
+    set kelvin [expr {[dict get [::pausize::corners::get $corner] temp] + 273.15}]
+    set vdd [dict get $targets vdd]
+    set ota [solve_ota $record $corner $bias [dict get $targets vout_mid] 2 0]
+    set id [expr {[dict get $ota itail] / 2.0}]
+    set mirror [dict get $record devices m8]
+    set per_finger [expr {$id / [dict get $mirror fingers]}]
+    set vsd [expr {$vdd - [dict get $ota p2]}]
+    set vsg [::pausize::table::vgs_for_id $corner [dict get $mirror unit] $per_finger $vsd 0]
+    set gm7 [expr {[dict get $mirror fingers] \
+        * [dict get [::pausize::table::at $corner [dict get $mirror unit] $vsg $vsd 0] gm]}]
+    set gm1 [expr {1e-6 * [dict get $settle gm1_static_us]}]
+    set beta [dict get $settle beta]
+    set cload [expr {1e-12 * [dict get $settle cload_phase2_pf]}]
+    set cs [expr {1e-12 * [dict get $settle cs_pf]}]
+    set ratio [expr {[dict get $settle cs_pf] / [dict get $settle ci_pf]}]
+    set ci [expr {2 * [dict get $targets noise_gamma] * $boltzmann * $kelvin * (1 + $gm7 / $gm1) \
+        * (1 - $beta) ** 2 / ($beta * $cload)}]
+    set sampled [expr {$boltzmann * $kelvin / $cs}]
+    return [dict create vn_ci_uv [expr {1e6 * sqrt($ci)}] vn_ktc_uv [expr {1e6 * sqrt($sampled)}] \
+        vn_in_uv [expr {1e6 * sqrt($ci / $ratio ** 2 + $sampled)}] mirror_ratio [expr {$gm7 / $gm1}]]
 }
 
 # Figures of the OTA at one corner
@@ -586,30 +623,37 @@ proc ::pausize::integrator::figures {record corner prediction} {
     dict set result gm1_us [expr {1e6 * $gm1}]
     dict set result i_static_ua [expr {1e6 * $static}]
     dict set result i_mean_ua [expr {1e6 * $mean}]
+    dict set result noise [noise $record $corner $nodes $result]
     return $result
 }
 
-# Check the settling margin at the worst corner
+# Check the settling and noise margins at the worst corner of each
 proc ::pausize::integrator::margin {record} {
     variable targets
-    set limit [expr {[dict get $targets settle_limit_ns] * (1.0 - [dict get $targets settle_margin])}]
-    set worst {}
-    set longest -1.0
-    dict for {corner data} [dict get $record corners] {
-        set time [dict get $data figures t_settle_ns]
-        if {$time > $longest} {
-            set longest $time
-            set worst $corner
+    set result [dict create]
+    foreach {name limit_key margin_key} {settle settle_limit_ns settle_margin noise noise_limit_uV noise_margin} {
+        set limit [expr {[dict get $targets $limit_key] * (1.0 - [dict get $targets $margin_key])}]
+        set worst {}
+        set largest -1.0
+        dict for {corner data} [dict get $record corners] {
+            set figures [dict get $data figures]
+            set value [expr {$name eq "settle" ? [dict get $figures t_settle_ns] \
+                : [dict get $figures noise vn_in_uv]}]
+            if {$value > $largest} {
+                set largest $value
+                set worst $corner
+            }
         }
+        dict set result $name [dict create corner $worst value $largest limit $limit kept [expr {$largest <= $limit}]]
     }
-    return [dict create corner $worst t_settle_ns $longest limit_ns $limit kept [expr {$longest <= $limit}]]
+    return $result
 }
 
 # Size the integrator and predict it at every corner
 proc ::pausize::integrator::size {} {
     set record [choose]
     dict set record ports $::pausize::integrator::ports
-    foreach corner [::pausize::corners::names] {
+    foreach corner [::pausize::corners::all] {
         set prediction [predict $record $corner]
         dict set record corners $corner $prediction
         dict set record corners $corner figures [figures $record $corner $prediction]
@@ -659,6 +703,10 @@ proc ::pausize::integrator::report {record} {
             lappend nodes [format "%s %.3f" $node $value]
         }
         lappend lines "  nodes (V): [join $nodes {, }]"
+        set noise [dict get $data figures noise]
+        lappend lines [format "  noise estimate %.1f uV at the input: %.1f uV across Ci from the pair and the mirror\
+            (gm7/gm1 %.2f), kT/Cs %.1f uV" [dict get $noise vn_in_uv] [dict get $noise vn_ci_uv] \
+            [dict get $noise mirror_ratio] [dict get $noise vn_ktc_uv]]
         set startup [dict get $data startup]
         lappend lines [format "  reference nodes charge in %.3f us (vbr) and %.3f us (vbpr)" \
             [dict get $startup t_vbr_us] [dict get $startup t_vbpr_us]]
@@ -674,31 +722,33 @@ proc ::pausize::integrator::report {record} {
 
 # Summarise the figures at every corner
 proc ::pausize::integrator::summary {record} {
-    set lines [list [format "%-9s %8s %8s %8s %8s %8s %8s %8s %8s %8s" corner "gain dB" \
-        "gm1 uS" "load pF" "ugf MHz" "slew ns" "lin ns" "settle" "I1 uA" "mean uA"]]
+    set lines [list [format "%-11s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner "gain dB" \
+        "gm1 uS" "load pF" "ugf MHz" "slew ns" "lin ns" "settle" "I1 uA" "mean uA" "noise"]]
     dict for {corner data} [dict get $record corners] {
         set figures [dict get $data figures]
-        lappend lines [format "%-9s %8.1f %8.1f %8.3f %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f" $corner \
+        lappend lines [format "%-11s %7.1f %7.1f %7.3f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f" $corner \
             [dict get $figures gain_db] [dict get $figures gm1_phase2_us] \
             [dict get $figures cload_phase2_pf] [expr {[dict get $figures ugf_hz] / 1e6}] \
             [dict get $figures t_slew_ns] [dict get $figures t_linear_ns] \
             [dict get $figures t_settle_ns] [dict get $figures i_static_ua] \
-            [dict get $figures i_mean_ua]]
+            [dict get $figures i_mean_ua] [dict get $figures noise vn_in_uv]]
     }
-    lappend lines "" [format "%-9s %-5s %9s %9s %8s %8s %8s %9s" corner line "level V" "error mV" \
+    lappend lines "" [format "%-11s %-5s %9s %9s %8s %8s %8s %9s" corner line "level V" "error mV" \
         "I uA" "C pF" "tau ns" "charge us"]
     dict for {corner data} [dict get $record corners] {
         foreach line {vbn vbnc vbpc} {
             set entry [dict get $data startup $line]
-            lappend lines [format "%-9s %-5s %9.4f %9.2f %8.2f %8.3f %8.1f %9.3f" $corner $line \
+            lappend lines [format "%-11s %-5s %9.4f %9.2f %8.2f %8.3f %8.1f %9.3f" $corner $line \
                 [dict get $entry level] [dict get $entry error_mv] [dict get $entry i_ua] \
                 [dict get $entry c_pf] [dict get $entry tau_ns] [dict get $entry t_us]]
         }
     }
     lappend lines ""
-    set margin [dict get $record margin]
-    lappend lines [format "settling at %s %.1f ns against %.1f ns (45 ns less 10 %%): %s" \
-        [dict get $margin corner] [dict get $margin t_settle_ns] [dict get $margin limit_ns] \
-        [expr {[dict get $margin kept] ? "margin kept" : "margin missed"}]]
+    dict for {name margin} [dict get $record margin] {
+        lassign [expr {$name eq "settle" ? {settling ns 45} : {{noise of the pair, mirror and kT/Cs} uV 150}}] label unit limit
+        lappend lines [format "%s at %s %.1f %s against %.1f %s (%s %s less 10 %%): %s" $label \
+            [dict get $margin corner] [dict get $margin value] $unit [dict get $margin limit] $unit \
+            $limit $unit [expr {[dict get $margin kept] ? "margin kept" : "margin missed"}]]
+    }
     return "[join $lines \n]\n"
 }

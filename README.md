@@ -42,6 +42,8 @@ under `build/`:
 | `build/gds/integrator.gds` | layout |
 
 `make test` runs the project tests (`tclsh tests/all.tcl`) and then `signoff run signoff/integrator.toml` whole.
+After a sign-off, `make datasheet` writes its figure tables into the datasheet, `doc/integrator.md`, and `make
+picture` renders the layout picture that the datasheet shows.
 The locked limits are in `signoff/integrator.limits.toml` and `signoff/pixel.limits.toml`, which are copies of the
 project's locked specification and must not be edited. `signoff/pending` lists every row that is not met yet, with
 its reason.
@@ -49,7 +51,9 @@ its reason.
 ## gm/ID tables
 
 `pausize table` sweeps every unit finger in ngspice at every corner of the specification and writes one table for
-each finger and corner, `build/tables/<corner>/<unit>.tbl`. A table holds ID, gm, gds, gmb, Cgg, VDSAT and VTH on
+each finger and corner, `build/tables/<corner>/<unit>.tbl`. A row that holds its figure at a corner moved to
+another temperature adds that case as a corner of its own: the row `settle_slow_hot` adds `ss_cold_t85`, ss at
+85 C with the slow corner's parasitics, so that the sizing predicts it too. A table holds ID, gm, gds, gmb, Cgg, VDSAT and VTH on
 this grid:
 
 | Axis | Points |
@@ -166,7 +170,8 @@ The benches are run by the sign-off on the extracted netlist.
 | Bench | Figures |
 |---|---|
 | `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
-| `settle` (`blocks/integrator/settle.tcl`) | `t_settle_ns`, the later of the times at which the output last leaves the band of +/- 1 mV around its end value, after a 1 V step up and then down, each in a phase 2 held for 197 ns, timed from the 50 % point of `phi2`; `i_active_ua`, the mean `vdd` current over ten 10 MHz cycles of alternating steps; and `kick_vbn_mv`, `kick_vbnc_mv` and `kick_vbpc_mv`, the largest excursion of each bias line in phase 2 |
+| `settle` (`blocks/integrator/settle.tcl`) | `t_settle_ns`, the later of the times at which the output last leaves the band of +/- 1 mV around its end value, after a 1 V step up and then down, each in a phase 2 held for 197 ns, timed from the 50 % point of `phi2`; `i_active_ua`, the mean `vdd` current over ten 10 MHz cycles of alternating steps; `i_clock_ua` and `i_select_ua`, the mean current that the clock and reset drivers and the `daca` and `dacb` drivers deliver over the same cycles; and `kick_vbn_mv`, `kick_vbnc_mv` and `kick_vbpc_mv`, the largest excursion of each bias line in phase 2 |
+| `noise` (`blocks/integrator/noise.tcl`) | `vn_in_uv`, the noise per sample at the input: `.noise` across Ci of the phase 2 network with each closed switch replaced by its probed on-resistance, divided by Cs/Ci, with kT/Cs of the sampling added; `vn_out_uv`, the same at the output; and the three largest contributors |
 | `power` (`blocks/integrator/power.tcl`) | `i_off_na`, the mean `vdd` current from 1.5 us to 2.5 us of a run that is active until `pd` rises at 0.5 us, with the clocks stopped and the reference source on; and `t_wake_us`, from the fall of `pd` to the end of the first phase 2 after which every end-of-phase output lies within 1 mV of the same instance's own final value, with `rst` held high for 0.6 us and a 1 V step in every cycle after it. It prints the time at which each held line comes within 1 mV of its final level |
 | `dac` (`blocks/integrator/dac.tcl`) | `step_err_mv`, the worst error of the output step of the four DAC codes, each from reset, against Cs/Ci (vin - vref), with Csa, Csb and Ci read from the extracted netlist |
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
@@ -178,8 +183,10 @@ To run one bench while you design, use for example
 
 | Document | Contents |
 |---|---|
+| `doc/integrator.md` | the integrator's datasheet: ports, operating sequence, figures, wall times and layout |
 | `doc/design_review.rst` | every review finding, its fix and the test or run that covers it |
 | `doc/loop_range.md` | the incremental loop and the first integrator's range in it |
 | `doc/settling.md` | the tail that follows the phases, the held bias lines and the settling figures |
 | `doc/power.md` | power-down, the start-up branches and the wake-up figures |
+| `doc/noise.md` | the noise bench, the noise figures and the sizing for noise |
 | `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |

@@ -1,9 +1,11 @@
 # Settling of the first integrator
 
-The integrator settles a 1 V step to 1 mV in 33.7 ns to 39.5 ns over the corners and in at most 39.3 ns over 30
-mismatch samples at tt, against 45 ns. It draws 51.5 uA to 54.3 uA over the corners and at most 55.9 uA over the
-samples, against 60 uA. Every figure in this document comes from the extracted layout in the sign-off of the
-clean-clone CI run of commit cdf4857 unless a run of its own is named.
+The integrator settles a 1 V step to 1 mV in 35.5 ns to 40.8 ns over the corners and in at most 39.7 ns over 30
+mismatch samples at tt, against 45 ns, and in 51.2 ns at ss and 85 C, where the row `settle_slow_hot` is still
+missed. It draws 51.5 uA to 53.8 uA over the corners and at most 55.8 uA over the samples, against 60 uA. These
+figures come from the local sign-off of the noise work (`signoff run signoff/integrator.toml` on the design of the
+commit that brought this paragraph). The sections below keep the figures of the clean-clone CI run of commit cdf4857
+unless a run of their own is named.
 
 ## How the OTA gets its speed
 
@@ -115,6 +117,44 @@ estimate is 19 % short. The estimate leaves out the summing node's kick beyond t
 and the wiring beyond 0.1 pF on the output and 0.15 pF on the summing node. `tests/size.test` holds the estimate
 within a factor of 1.5 of the bench at tt and the mean current within 20 %, against the figures of
 `tests/cases/settle/bench_tt.txt`.
+
+## Settling at ss and 85 C
+
+The row `settle_slow_hot` holds the settling time at ss and 85 C with the slow corner's parasitics, where the devices
+are slowest. The landed design settles there in 51.2 ns against 45 ns, and the row stays on `signoff/pending`. The
+layout of the start-up work gave 50.2 ns, and the mirror at gm/ID 7, which the noise work brought, added 1 ns there
+while it took 0.7 ns to 9 ns off the steps at the other corners.
+
+The up step is the slow one. At ss and 85 C on the layout of the start-up work, the summing node's kick took the
+output 0.42 V the wrong way, to 0.86 V, and the output then slewed at about 58 mV/ns for 21 ns before it settled
+linearly with a time constant of about 4.5 ns for another 26 ns. The down step's wrong-way move stopped at 2.49 V,
+where the PMOS cascodes leave saturation, so it had 0.26 V less to travel and settled in 36 ns. Both parts of the
+up step shorten only with more phase 2 current. The settling time moves by about 1 ns for each 1 uA of mean current,
+and the active current of the 30 samples spreads by 1.5 uA (sigma) about the tt figure, so the row and the active
+current of the samples cannot both be met by the bank alone.
+
+Three attempts were recorded, each with `signoff sim` on the extracted layout of a candidate sizing of this work,
+nominal devices unless samples are named.
+
+| Attempt | At ss and 85 C | What failed |
+|---|---|---|
+| Phase 1 tail cut to 2 uA (one finger), bank of 26 fingers, pair at gm/ID 18 | 43.8 ns | The `dac` step error rose to 30.5 mV to 39.9 mV, because 2 uA cannot settle the kick of the reset switches in the 20 ns between the end of `rst` and `phi2`. The active current reached 58.8 uA in 30 samples. |
+| The same with the input pair at L = 0.5 um | 43.2 ns | The DC gain fell to 64.3 dB to 66.5 dB. |
+| Phase 1 tail kept at 8 uA, bank of 23 fingers, pair at gm/ID 18 | 44.0 ns | The active current was 56.5 uA at tt and 58.8 uA at ff/85 C, which leaves the samples near 60 uA, and the `dac` step error at ff/85 C was 14.9 mV. |
+
+A fourth attempt shrank the spread of the active current instead. The spread comes from the single reference finger
+`mref`, whose mismatch moves every tail and bank current. A reference of two fingers of L = 4 um, the aspect of one
+finger at four times its area, cut the sigma over 30 samples from 1.5 uA to 0.87 uA, but its mirror ratio to the
+L = 2 um bank moved with the corner: the current fell 7 % at ss and 85 C, and settling there took 46.6 ns. A reference
+of two fingers over two fingers of L = 2 um in series raised every mirrored current by about 9 %, and with a bank of
+21 fingers it settled in 46.2 ns at 57.8 uA at tt and 60.0 uA at ff/85 C.
+
+The nearest feasible design found, the landed one with a bank of 23 fingers, settled in 49.3 ns at 55.0 uA at tt,
+2 uA more than the landed design for 1.9 ns. It was not kept, because the row stays missed either way and the
+current margin of the samples would shrink from 4.2 uA to about 2 uA.
+
+The sizing's estimate at ss and 85 C is 39.9 ns, 22 % short of the bench. It leaves out the wrong-way move beyond
+the capacitive division and the mirror pole, as at the other corners.
 
 ## Settling at 25 MHz
 
