@@ -566,6 +566,17 @@ at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of 
        and a pair counts as closed under 1 MOhm. The same switch reads 30.3 kOhm at ss/-20 C.
      - ``noise`` rows, all 33 runs. ``tests/noise.test`` (``noise-6.1`` to ``noise-6.3``, 0 Ohm, a negative value
        and a value just past 1 MOhm).
+   * - N9
+     - The sign-off runs ngspice in its HSPICE mode (``ngbehavior=hsa`` in the ``.spiceinit`` it supplies), where
+       every point of a DC sweep starts with gmin stepping. The probe sweep of one pair at a time took 45 s to
+       71 s a run in the sign-off, against 6 s without that mode, and the CI run of commit d6b78a0 spent about
+       18 minutes of its 2 cores on the ``noise`` bench.
+     - serious
+     - One sweep of three points probes every closed pair at once, since each probe's current returns through
+       its own switch. At tt the values agree with one-at-a-time probes within 0.1 %, and the probe run takes
+       5.6 s in that mode.
+     - ``tests/noise.test`` (``noise-3.2``, two switches in series on a shared net, probed together, against
+       5 mV across each). The ``noise`` bench's wall time in the CI run of this landing.
    * - N2
      - A phase 1 tail of 2 uA settled at ss and 85 C in 43.8 ns, but the ``dac`` step error rose to 30.5 mV to
        39.9 mV, because the OTA at 2 uA cannot settle the kick of the reset switches in the 20 ns between the end

@@ -254,6 +254,38 @@ test noise-4.9 {a continuation past a comment line joins the device, as ngspice 
     lindex [dict get $netlist transistors] 0 7
 } -result {w=5 l=0.5 m=4}
 
+test noise-3.2 {two switches in series, probed together, each agree with 5 mV over its current within 3 %} -setup {
+    set kept $::pausize::noise::required
+    set ::pausize::noise::required {{ct vsum} {tail vsum}}
+} -body {
+    set folder [file join $root series]
+    file mkdir $folder
+    set path [file join $cases series.spice]
+    set header [header $folder]
+    set netlist [::pausize::noise::read_netlist $path]
+    set pairs [::pausize::noise::closed $netlist]
+
+    # Probe both switches as the bench does
+    set testbench [::pausize::bench::deck [file join $cases series_probe.sp] $header $path]
+    set log [::pausize::bench::simulate $folder noise_probe \
+        [::pausize::noise::probe_deck $testbench $netlist $pairs]]
+    set values [::pausize::bench::measures $log {vout_v probe1_up probe1_down probe2_up probe2_down}]
+    set probed [::pausize::noise::resistances $values $pairs]
+
+    # Drive 5 mV across each switch by hand
+    set testbench [::pausize::bench::deck [file join $cases series_hand.sp] $header $path]
+    set log [::pausize::bench::simulate $folder hand $testbench]
+    set currents [::pausize::bench::measures $log {hand_first hand_second}]
+    set first [expr {0.005 / [dict get $currents hand_first]}]
+    set second [expr {0.005 / [dict get $currents hand_second]}]
+    puts [format "noise: switches probed at %.2f Ohm and %.2f Ohm, %.2f Ohm and %.2f Ohm by hand" \
+        [dict get $probed {ct vsum}] [dict get $probed {tail vsum}] $first $second]
+    list [dict keys $pairs] [share [dict get $probed {ct vsum}] $first 0.03] \
+        [share [dict get $probed {tail vsum}] $second 0.03] [expr {$second > 1.5 * $first}]
+} -cleanup {
+    set ::pausize::noise::required $kept
+} -result {{{ct vsum} {tail vsum}} ok ok 1}
+
 # Noise summaries
 test noise-5.1 {a summary of a real run gives the total and each device's part} -body {
     # The log is ngspice 45's of one switch, one transistor and three

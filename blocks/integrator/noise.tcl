@@ -172,14 +172,16 @@ proc ::pausize::noise::controls {netlist} {
 
 # Write the probe deck
 #
-# One DC sweep steps a selector through the pairs. At each pair's two points
-# its own source drives the probe current one way and then the other, and
-# every other source is off, so each pair is probed alone from one operating
-# point. Point 0 is the unprobed operating point. The relative tolerance of
-# 1e-5 resolves 1 uA through the bank switch's 95 Ohm, where 1e-6 with a
-# tighter absolute tolerance failed to converge in some sign-off runs. The
-# MiM halves of Cs are copied onto a node of their own and measured with a
-# small AC voltage at the corner's temperature and capacitor models.
+# One DC sweep of three points drives every probe current one way, not at
+# all, and the other way. Each closed switch is the only DC path between its
+# two nets apart from current sources and off devices, so each probe's
+# current returns through its own switch, and the probes run together. The
+# sign-off runs ngspice in its HSPICE mode, where every point of a DC sweep
+# starts with gmin stepping: a sweep of one pair at a time took 45 s to 60 s
+# a run. The relative tolerance of 1e-5 resolves 1 uA through the bank
+# switch's 95 Ohm. The MiM halves of Cs are copied onto a node of their own
+# and measured with a small AC voltage at the corner's temperature and
+# capacitor models.
 proc ::pausize::noise::probe_deck {testbench netlist pairs} {
     variable probe
     variable cap_frequency
@@ -189,11 +191,8 @@ proc ::pausize::noise::probe_deck {testbench netlist pairs} {
     dict for {pair names} $pairs {
         incr index
         lassign $pair a b
-        set up [expr {2 * $index - 1}]
-        set down [expr {2 * $index}]
-        lappend lines [format "Bprobe%d %s %s i='%g * ((v(select) > %g && v(select) < %g) - (v(select) > %g && v(select) < %g))'" \
-            $index [node $netlist $a] [node $netlist $b] $probe \
-            [expr {$up - 0.5}] [expr {$up + 0.5}] [expr {$down - 0.5}] [expr {$down + 0.5}]]
+        lappend lines [format "Bprobe%d %s %s i='%g * v(select)'" \
+            $index [node $netlist $a] [node $netlist $b] $probe]
     }
 
     lappend lines "" "* copies of the MiM halves of Cs" "Vcopy copy 0 0 ac 1"
@@ -204,18 +203,17 @@ proc ::pausize::noise::probe_deck {testbench netlist pairs} {
         }
     }
 
-    lappend lines "" ".control" "set num_threads=1" \
-        "dc Vselect 0 [expr {2 * $index}] 1" \
-        "let held = v(vout)\[0\]" "echo \"vout_v = \$&held\""
+    lappend lines "" ".control" "set num_threads=1" "dc Vselect -1 1 1" \
+        "let held = v(vout)\[1\]" "echo \"vout_v = \$&held\""
     foreach net [controls $netlist] {
-        lappend lines "let level = v([node $netlist $net])\[0\]" "echo \"level_$net = \$&level\""
+        lappend lines "let level = v([node $netlist $net])\[1\]" "echo \"level_$net = \$&level\""
     }
     set index 0
     dict for {pair names} $pairs {
         incr index
         lassign $pair a b
         lappend lines "let drop = v([node $netlist $a]) - v([node $netlist $b])" \
-            "let up = drop\[[expr {2 * $index - 1}]\]" "let down = drop\[[expr {2 * $index}]\]" \
+            "let up = drop\[2\]" "let down = drop\[0\]" \
             "echo \"probe${index}_up = \$&up\"" "echo \"probe${index}_down = \$&down\""
     }
     lappend lines "ac lin 1 $cap_frequency $cap_frequency" \

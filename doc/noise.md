@@ -13,9 +13,12 @@ branch through 10 MOhm. It runs in two ngspice processes.
 
 1. The first finds the closed switches. A transistor whose gate is a control net (a clock, a select, `rst`, `pd`,
    `wake` or their complements) is closed when that net's level turns it on. The run checks that each control
-   net sits within 0.1 V of its rail and the output within 50 mV of 1.8 V, and one DC sweep then drives 1 uA
-   through each closed net pair, one way and then the other, to find its on-resistance. The same run measures Cs
-   at the corner on copies of the MiM halves with a 1 MHz AC source.
+   net sits within 0.1 V of its rail and the output within 50 mV of 1.8 V, and a DC sweep of three points then
+   drives 1 uA through every closed net pair at once, one way and then the other, to find each on-resistance.
+   Each closed switch is the only DC path between its two nets apart from current sources and off devices, so
+   each probe's current returns through its own switch. At tt the probes together gave the values of probes run
+   one pair at a time within 0.1 %. The same run measures Cs at the corner on copies of the MiM halves with a
+   1 MHz AC source.
 2. The second runs `.noise` across Ci (`v(vout)` minus `v(xdut.vsum)`) from 1 kHz to 10 GHz on a copy of the
    netlist in which each closed pair is joined by a resistor of its probed value, and each of its transistors keeps
    its junctions with its gate moved to the rail that turns it off. The kit gives a fully-on thick-oxide
@@ -41,7 +44,8 @@ At tt on the layout of the start-up work (commit e15eee3), `.noise` with the swi
 gave 104.3 uV across Ci, and the bench's method gave 106.0 uV. The top-plate switch, 813 Ohm, then gives 27.0 uV.
 
 `tests/noise.test` holds the method against a hand kT/C of one RC (within 5 %), the probed resistance of one switch
-against a separate operating point with 5 mV across it (815.4 Ohm against 819.4 Ohm), and the failures above.
+against a separate operating point with 5 mV across it (817.7 Ohm against 819.4 Ohm), two switches in series probed
+together against the same (818.6 Ohm and 2043.1 Ohm against 819.4 Ohm and 2045.2 Ohm), and the failures above.
 
 ## Where the noise comes from
 
