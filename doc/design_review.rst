@@ -66,7 +66,7 @@ Findings of the first review
        (135 uV). The mirror went from gm/ID 11 to 7, which took the noise at ff/85 C from 145.3 uV to 140.6 uV.
        The 135 uV target is missed, and three recorded attempts are in "Noise of the first integrator", section
        "Sizing for margin".
-     - ``noise_at_corners`` at ff/85 C, 140.6 uV in the local sign-off of the noise work. ``tests/size.test``
+     - ``noise_at_corners`` at ff/85 C, 140.6 uV in the clean-clone CI run of commit b422b77. ``tests/size.test``
        (``size-noise-1``, the estimate against the hand formula, and ``size-noise-2``, the estimate at tt within
        15 % under the bench), and the margin check in both orders and just past 135 uV (``size-margin-5`` to
        ``size-margin-7``).
@@ -82,8 +82,9 @@ Findings of the first review
      - serious
      - Every testbench feeds ``ibias`` from a PMOS current source biased by an ideal 2 uA reference.
      - ``blocks/integrator/openloop.sp``, ``dac.sp``, ``settle.sp`` and ``power.sp`` feed ``ibias`` this way, with
-       the reference diode on a supply of its own. The ``power`` bench opens the branch, and its rows ``i_off``
-       and ``i_off_at_corners`` read 2.6 nA to 4.4 nA in the CI run of commit e15eee3.
+       the reference diode on a supply of its own, and so does ``noise.sp``. The ``power`` bench opens the branch,
+       and its rows ``i_off`` and ``i_off_at_corners`` read 2.6 nA to 4.4 nA in the CI run of commit e15eee3 and
+       2.1 nA to 3.7 nA in the clean-clone CI run of commit b422b77.
    * - 8
      - Active current measured with a +1 V step every cycle adds 7 to 16 uA of output charge that never returns.
      - serious
@@ -96,8 +97,8 @@ Findings of the first review
      - Wake-up judged against a second, always-on instance fails on the offset difference between the two.
      - serious
      - The final value is the same instance's own mean end-of-phase output, whose cycles must agree within 0.5 mV.
-     - ``power`` bench, rows ``wake`` (30 samples at tt) and ``wake_at_corners``, 0.797 us everywhere in the CI run
-       of commit e15eee3. ``tests/power.test`` (final cycles 0.49 mV and 0.51 mV apart, a ramp that never
+     - ``power`` bench, rows ``wake`` (30 samples at tt) and ``wake_at_corners``, 0.797 us everywhere in the CI runs
+       of commits e15eee3 and b422b77. ``tests/power.test`` (final cycles 0.49 mV and 0.51 mV apart, a ramp that never
        settles, an output just past and just inside the band).
    * - 10
      - The plan's benches would need 100 to 120 minutes of CI on 2 cores against 60.
@@ -107,7 +108,10 @@ Findings of the first review
        settling work took 560 s on 2 cores, 372 s of it in the sign-off, where the ``settle`` bench's 33 runs took
        12.4 s to 17.4 s each. The clean-clone run of commit e15eee3, which adds the ``power`` bench, took 2,055 s on
        2 cores, 1,829 s of it in the sign-off, where a ``power`` run took 42.0 s to 68.3 s against its budget of
-       25 s and a ``settle`` run 29.4 s to 48.5 s.
+       25 s and a ``settle`` run 29.4 s to 48.5 s. The clean-clone CI run of commit b422b77, which adds the
+       ``noise`` bench and the table corner at ss and 85 C, took 2,148 s on 2 cores: 107 s to build, 165 s of
+       project tests and 1,869 s of sign-off, where a ``noise`` run took 6 s to 12.3 s and a ``power`` run 43.4 s to
+       59.3 s. The run before it, of commit d6b78a0 with the one-pair probes of finding N9, took 2,878 s.
    * - 11
      - The column line driving Cs directly is kicked by 0.28 V and recovers too slowly.
      - serious
@@ -568,9 +572,9 @@ at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of 
        and a value just past 1 MOhm).
    * - N9
      - The sign-off runs ngspice in its HSPICE mode (``ngbehavior=hsa`` in the ``.spiceinit`` it supplies), where
-       every point of a DC sweep starts with gmin stepping. The probe sweep of one pair at a time took 45 s to
-       71 s a run in the sign-off, against 6 s without that mode, and the CI run of commit d6b78a0 spent about
-       18 minutes of its 2 cores on the ``noise`` bench.
+       every point of a DC sweep starts with gmin stepping. With the probe sweep of one pair at a time, a
+       ``noise`` run took 32.9 s to 79.0 s (median 51.6 s) in the clean-clone CI run of commit d6b78a0, about
+       14 minutes of its 2 cores, where the probe deck alone ran in 6 s without that mode.
      - serious
      - One sweep of three points probes every closed pair at once, since each probe's current returns through
        its own switch. At tt the values agree with one-at-a-time probes within 0.1 %, and the probe run takes
@@ -583,13 +587,13 @@ at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of 
        of ``rst`` and ``phi2``.
      - serious
      - The phase 1 tail stays at 8 uA.
-     - ``dac_step`` at every corner, 3.1 mV to 4.9 mV in the local sign-off of the noise work.
+     - ``dac_step`` at every corner, 3.1 mV to 4.9 mV in the clean-clone CI run of commit b422b77.
    * - N3
      - An input pair at L = 0.5 um settles faster, but the DC gain fell to 64.3 dB to 66.5 dB, while the sizing
        estimated 71.9 dB to 75.6 dB for it.
      - serious
      - The pair stays at L = 1 um. The sizing's gain estimate holds only for the lengths it was compared at.
-     - ``dc_gain`` and ``dc_gain_at_corners``, 84.3 dB to 89.4 dB in the local sign-off of the noise work.
+     - ``dc_gain`` and ``dc_gain_at_corners``, 84.3 dB to 89.4 dB in the clean-clone CI run of commit b422b77.
    * - N4
      - The active current of the 30 samples spreads by 1.5 uA (sigma) about the tt figure, set by the mismatch of
        the single reference finger ``mref``. A reference of four times the area cut the sigma to 0.87 uA, but an
@@ -597,7 +601,7 @@ at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of 
        mirrored current by about 9 %.
      - moderate
      - None kept. The spread is what limits the phase 2 current, and the attempts are in "Settling of the first integrator", section "Settling at ss and 85 C".
-     - ``i_active``, at most 55.8 uA over 30 samples in the local sign-off of the noise work.
+     - ``i_active``, at most 55.8 uA over 30 samples in the clean-clone CI run of commit b422b77.
    * - N5
      - The row ``settle_slow_hot``: 51.2 ns at ss and 85 C against 45 ns. Every sizing that met it broke the
        ``dac_step``, ``dc_gain`` or ``i_active`` row or came within 1 uA of 60 uA.

@@ -186,11 +186,11 @@ test noise-3.1 {the probed on-resistance of one switch agrees with 5 mV over its
     ::pausize::noise::check_levels $values $netlist 3.3
     set probed [dict get [::pausize::noise::resistances $values $pairs] {ct vsum}]
 
-    # Drive 5 mV across the switch by hand
+    # Drive 5 mV across the switch in a plain operating point
     set testbench [::pausize::bench::deck [file join $cases switch_hand.sp] $header $path]
     set log [::pausize::bench::simulate $folder hand $testbench]
     set hand [expr {0.005 / [dict get [::pausize::bench::measures $log hand_current] hand_current]}]
-    puts [format "noise: switch probed at %.2f Ohm, %.2f Ohm by hand" $probed $hand]
+    puts [format "noise: switch probed at %.2f Ohm, %.2f Ohm from 5 mV over its current" $probed $hand]
     list $pairs [share $probed $hand 0.03]
 } -cleanup {
     set ::pausize::noise::required $kept
@@ -272,13 +272,13 @@ test noise-3.2 {two switches in series, probed together, each agree with 5 mV ov
     set values [::pausize::bench::measures $log {vout_v probe1_up probe1_down probe2_up probe2_down}]
     set probed [::pausize::noise::resistances $values $pairs]
 
-    # Drive 5 mV across each switch by hand
+    # Drive 5 mV across each switch in turn in a plain operating point
     set testbench [::pausize::bench::deck [file join $cases series_hand.sp] $header $path]
     set log [::pausize::bench::simulate $folder hand $testbench]
     set currents [::pausize::bench::measures $log {hand_first hand_second}]
     set first [expr {0.005 / [dict get $currents hand_first]}]
     set second [expr {0.005 / [dict get $currents hand_second]}]
-    puts [format "noise: switches probed at %.2f Ohm and %.2f Ohm, %.2f Ohm and %.2f Ohm by hand" \
+    puts [format "noise: switches probed at %.2f Ohm and %.2f Ohm, %.2f Ohm and %.2f Ohm from 5 mV over each current" \
         [dict get $probed {ct vsum}] [dict get $probed {tail vsum}] $first $second]
     list [dict keys $pairs] [share [dict get $probed {ct vsum}] $first 0.03] \
         [share [dict get $probed {tail vsum}] $second 0.03] [expr {$second > 1.5 * $first}]

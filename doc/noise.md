@@ -3,7 +3,7 @@
 The integrator's noise per sample, referred to its input, is 103.7 uV to 140.6 uV over the corners and at most
 120.8 uV over 30 mismatch samples at tt, against 150 uV. The sizing aimed at 135 uV at ff/85 C, 10 %
 under the limit, and missed it: the bench gives 140.6 uV there. Every figure in this document comes from the
-extracted layout in the local sign-off run of the tree of the commit that brought this document unless a run of its own is named.
+extracted layout in the sign-off of the clean-clone CI run of commit b422b77 unless a run of its own is named.
 
 ## How the bench measures it
 
@@ -52,8 +52,8 @@ together against the same (818.6 Ohm and 2043.1 Ohm against 819.4 Ohm and 2045.2
 At ff/85 C the noise across Ci is 118.5 uV. The input pair gives 70 % of it in power (71.0 uV and 69.2 uV from its
 two halves), the mirror 14 % (32.4 uV and 29.6 uV), the top-plate switch 6.7 % (30.8 uV from its 878 Ohm), the bank
 3.7 % (22.9 uV) and the NMOS cascodes 2.7 %. Each held-line resistor adds under 8 uV. kT/Cs adds 75.7 uV with Cs at
-0.863 pF, for 140.6 uV in all (the bench on the netlist and header of the sign-off's ff/85 C run, with its parts
-grouped by nets). The plan expected about a third of the OTA's noise in the NMOS cascodes, from a probe with the
+0.863 pF, for 140.6 uV in all (the bench run on the netlist and header of the ff/85 C run of a local sign-off of
+this design, with its parts grouped by nets). The plan expected about a third of the OTA's noise in the NMOS cascodes, from a probe with the
 switches still drawn as transistors. With the switches replaced, the cascodes carry under 3 % and the pair carries
 most of it.
 

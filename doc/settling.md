@@ -3,9 +3,8 @@
 The integrator settles a 1 V step to 1 mV in 35.5 ns to 40.8 ns over the corners and in at most 39.7 ns over 30
 mismatch samples at tt, against 45 ns, and in 51.2 ns at ss and 85 C, where the row `settle_slow_hot` is still
 missed. It draws 51.5 uA to 53.8 uA over the corners and at most 55.8 uA over the samples, against 60 uA. These
-figures come from the local sign-off of the noise work (`signoff run signoff/integrator.toml` on the design of the
-commit that brought this paragraph). The sections below keep the figures of the clean-clone CI run of commit cdf4857
-unless a run of their own is named.
+figures come from the sign-off of the clean-clone CI run of commit b422b77. The sections below keep the figures
+of the clean-clone CI run of commit cdf4857 unless a run of their own is named.
 
 ## How the OTA gets its speed
 
