@@ -132,17 +132,18 @@ proc ::pausize::corners::parse {path} {
             continue
         }
 
-        if {[regexp {^\[(\[?)\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(?:#.*)?$} $line -> double name]
-                && ($double eq "") == ![regexp {\]\]\s*(?:#.*)?$} $line]} {
+        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(?:#.*)?$} $line -> name]} {
             store $current $table top arrays tables
-            if {$double eq ""} {
-                if {[dict exists $tables $name]} {
-                    error "$where: table '$name' is given twice"
-                }
-                set current [list table $name]
-            } else {
-                set current [list array $name]
+            set current [list array $name]
+            set table [dict create]
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(?:#.*)?$} $line -> name]} {
+            store $current $table top arrays tables
+            if {[dict exists $tables $name]} {
+                error "$where: table '$name' is given twice"
             }
+            set current [list table $name]
             set table [dict create]
             continue
         }
