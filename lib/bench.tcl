@@ -67,7 +67,9 @@ proc ::pausize::bench::deck {bench header netlist} {
 #
 # The deck and log are written as NAME.sp and NAME.log. ngspice runs in the
 # folder, so files that the deck writes land there. ngspice can report an
-# error and still exit with status 0, so the log is searched as well.
+# error and still exit with status 0, so the log is searched as well. Its
+# messages are caught apart and put after the output, because ngspice
+# buffers its output and a message written meanwhile lands inside a line.
 proc ::pausize::bench::simulate {folder name text} {
     variable failures
     set ngspice [auto_execok ngspice]
@@ -77,6 +79,7 @@ proc ::pausize::bench::simulate {folder name text} {
     set folder [file normalize $folder]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
@@ -87,7 +90,7 @@ proc ::pausize::bench::simulate {folder name text} {
     set previous [pwd]
     cd $folder
     try {
-        if {[catch {exec {*}$ngspice -b $deck >& $log} message options]} {
+        if {[catch {exec {*}$ngspice -b $deck > $log 2> $messages} message options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "CHILDSTATUS"} {
                 return -options $options $message
@@ -99,10 +102,20 @@ proc ::pausize::bench::simulate {folder name text} {
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    # Check the exit status and the log
+    # Join the messages to the output and check the exit status and the log
     set channel [open $log]
     set output [read $channel]
     close $channel
+    set channel [open $messages]
+    set text [read $channel]
+    close $channel
+    file delete $messages
+    if {[string trim $text] ne ""} {
+        append output "\n* ngspice messages\n$text"
+        set channel [open $log w]
+        puts -nonewline $channel $output
+        close $channel
+    }
     if {$status != 0} {
         error "ngspice exited with status $status, see $log"
     }
@@ -220,4 +233,93 @@ proc ::pausize::bench::value {times values at} {
     set v0 [lindex $values $index]
     set v1 [lindex $values $index+1]
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Read the subcircuit of a netlist
+#
+# The result holds the subcircuit's name, its ports, its transistors as
+# {name model type d g s b parameters}, its MiM capacitors as {name top bottom
+# parameters} and the index of the .ends line. Continuation lines are joined
+# first. Every other line must be a comment, a plain capacitor or blank, so
+# that no device is silently left out.
+proc ::pausize::bench::cell {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no netlist at '$path'"
+    }
+    set channel [open $path]
+    set raw [split [read $channel] \n]
+    close $channel
+    set lines {}
+    set last -1
+    foreach line $raw {
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            if {$last < 0} {
+                error "continuation line with nothing before it: $line"
+            }
+            lset lines $last "[lindex $lines $last] $rest"
+            continue
+        }
+
+        # Join a continuation to the last statement, past comments and blank
+        # lines, as ngspice does
+        set text [string trim $line]
+        if {$text ne "" && [string index $text 0] ne "*"} {
+            set last [llength $lines]
+        }
+        lappend lines $line
+    }
+
+    set result [dict create name {} ports {} transistors {} capacitors {} lines $lines ends -1]
+    set index -1
+    foreach line $lines {
+        incr index
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} continue
+        if {[dict get $result ends] >= 0 && [string tolower $text] ne ".end"} {
+            error "netlist line after .ends: $line"
+        }
+        set words [regexp -all -inline {\S+} $text]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[dict get $result name] ne ""} {
+                error "second subcircuit in the netlist: $line"
+            }
+            dict set result name [lindex $words 1]
+            dict set result ports [lrange $words 2 end]
+            continue
+        }
+        if {$first eq ".ends"} {
+            dict set result ends $index
+            continue
+        }
+        if {[string index $first 0] eq "c" && [llength $words] == 4} continue
+        if {[string index $first 0] eq "x"} {
+            if {[llength $words] >= 6 && [regexp {_(n|p)fet_} [lindex $words 5] -> type]} {
+                lassign $words name d g s b model
+                dict lappend result transistors \
+                    [list $name $model $type $d $g $s $b [lrange $words 6 end] $index]
+                continue
+            }
+            if {[llength $words] >= 4 && [string match *cap_mim* [lindex $words 3]]} {
+                lassign $words name top bottom
+                dict lappend result capacitors [list $name $top $bottom [lrange $words 3 end]]
+                continue
+            }
+        }
+        error "unparsed netlist line: $line"
+    }
+    if {[dict get $result name] eq "" || [dict get $result ends] < 0} {
+        error "no complete subcircuit in $path"
+    }
+    return $result
+}
+
+# Name a net of the cell as the testbench sees it
+#
+# The testbench joins each port to a node of the same name.
+proc ::pausize::bench::node {netlist net} {
+    if {$net in [dict get $netlist ports]} {
+        return $net
+    }
+    return xdut.$net
 }

@@ -791,8 +791,15 @@ proc ::pausize::table::dir {args} {
         error "usage: ::pausize::table::dir ?folder? ?binary|text?"
     }
     if {[llength $args] >= 1} {
-        set directory [lindex $args 0]
-        set form [expr {[llength $args] == 2 ? [lindex $args 1] : "binary"}]
+        set folder [lindex $args 0]
+        set wanted [expr {[llength $args] == 2 ? [lindex $args 1] : "binary"}]
+
+        # Drop the tables of another folder or form, so that none is served from there
+        if {$folder ne $directory || $wanted ne $form} {
+            forget
+        }
+        set directory $folder
+        set form $wanted
     }
     return $directory
 }

@@ -286,12 +286,10 @@ proc ::pausize::tile::draw_tracks {channels risers} {
 # noisy riser passes over the pins of a net listed as pinned in a channel
 # that it crosses. Two risers of nets that are not quiet may share a column
 # where their spans lie riser_end_gap apart or more in y, because neither
-# then runs beside the other.
+# then runs beside the other. A net that finds no free column is moved ahead
+# of the others and the placement starts again, because on a smaller design
+# a net confined to the gaps between capacitors can find them all taken.
 proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {noisy {}} {held {}} {pinned {}}} {
-    variable riser_spacing
-    variable riser_guard
-    variable riser_noise_guard
-    variable riser_end_gap
     set count [dict create]
     set middle [dict create]
     set span [dict create]
@@ -320,6 +318,7 @@ proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {nois
     }
     set nets [lsort -index 0 $nets]
     set nets [lsort -integer -decreasing -index 1 $nets]
+    set nets [lmap entry $nets {lindex $entry 0}]
 
     # Collect the pin extents of the pinned nets in each channel
     set pinned_pins {}
@@ -331,9 +330,32 @@ proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {nois
         }
     }
 
+    # Place the risers, the nets that found no column first
+    set ahead {}
+    for {set attempt 0} {$attempt <= [llength $nets]} {incr attempt} {
+        set order [concat $ahead [lmap net $nets {expr {$net in $ahead ? [continue] : $net}}]]
+        set risers [try_risers $order $middle $span $among_caps $pinned_pins $gaps $columns \
+            $quiet $noisy $held]
+        if {![dict exists $risers failed]} {
+            return $risers
+        }
+        set net [dict get $risers failed]
+        if {$net eq [lindex $order 0]} {
+            break
+        }
+        set ahead [linsert [lsearch -all -inline -not -exact $ahead $net] 0 $net]
+    }
+    error "no free riser column for net '$net'"
+}
+
+# Place the risers in the given order, or name the first net without a column
+proc ::pausize::tile::try_risers {order middle span among_caps pinned_pins gaps columns quiet noisy held} {
+    variable riser_spacing
+    variable riser_guard
+    variable riser_noise_guard
+    variable riser_end_gap
     set risers [dict create]
-    foreach entry $nets {
-        set net [lindex $entry 0]
+    foreach net $order {
         set values [dict get $middle $net]
         set centre [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
         set candidates [expr {$net in $among_caps ? $gaps : $columns}]
@@ -376,7 +398,7 @@ proc ::pausize::tile::place_risers {channels ports gaps columns {quiet {}} {nois
             }
         }
         if {$best eq ""} {
-            error "no free riser column for net '$net'"
+            return [dict create failed $net]
         }
         dict set risers $net $best
     }

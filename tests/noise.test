@@ -62,7 +62,7 @@ proc netlist {name text} {
     variable root
     set path [file join $root $name.spice]
     writeText $path $text
-    return [::pausize::noise::read_netlist $path]
+    return [::pausize::bench::cell $path]
 }
 
 # Write the model header of tt, as the gm/ID tables use it
@@ -104,7 +104,7 @@ if {![info exists ::env(PDK_ROOT)] || ![file readable \
 
 file mkdir $root
 puts "noise: cases in $cases, run folders in $root"
-set cell [::pausize::noise::read_netlist [file join $cases cell.spice]]
+set cell [::pausize::bench::cell [file join $cases cell.spice]]
 set summary [readText [file join $cases summary.txt]]
 set kelvin 300.15
 
@@ -175,7 +175,7 @@ test noise-3.1 {the probed on-resistance of one switch agrees with 5 mV over its
     file mkdir $folder
     set path [file join $cases switch.spice]
     set header [header $folder]
-    set netlist [::pausize::noise::read_netlist $path]
+    set netlist [::pausize::bench::cell $path]
     set pairs [::pausize::noise::closed $netlist]
 
     # Probe the switch as the bench does
@@ -262,7 +262,7 @@ test noise-3.2 {two switches in series, probed together, each agree with 5 mV ov
     file mkdir $folder
     set path [file join $cases series.spice]
     set header [header $folder]
-    set netlist [::pausize::noise::read_netlist $path]
+    set netlist [::pausize::bench::cell $path]
     set pairs [::pausize::noise::closed $netlist]
 
     # Probe both switches as the bench does

@@ -3,7 +3,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {devices corners table size} {
+foreach name {devices corners table size mim} {
     source [file join $root lib $name.tcl]
 }
 source [file join $root blocks integrator size.tcl]
@@ -234,6 +234,97 @@ test size-record-4 {the tail carries about 8 uA in phase 1 and about 80 uA in ph
     }
     set off
 } -result {}
+
+test size-solve-1 {an OTA solution that does not settle fails} -constraints tables -body {
+    set ::calls 0
+    with_stub ::pausize::size::vgs {corner unit fingers id vds vsb} {
+        incr ::calls
+        return [expr {0.3 + 0.1 * sin($::calls)}]
+    } {
+        ::pausize::integrator::solve_ota_once $record tt [dict get $record corners tt nodes] 1.8 1 0
+    }
+} -returnCodes error -result {the OTA's operating point did not settle in 60 steps at tt}
+
+# Phase 2 predictions with the bank on
+test size-phase2-1 {phase 2 predicts every biased device and the bank at every corner} -constraints tables -body {
+    set missing {}
+    foreach corner [::pausize::corners::all] {
+        dict for {name device} [dict get $record devices] {
+            set predicted [dict exists $record corners $corner phase2 devices $name]
+            if {([dict get $device role] in {bias bank}) != $predicted} {
+                lappend missing $corner/$name
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test size-phase2-2 {in phase 2 the tail and the bank carry the pair, the bank at its mirror ratio} -constraints tables -body {
+    set devices [dict get $record corners tt phase2 devices]
+    set pair [expr {[dict get $devices m1 id] + [dict get $devices m2 id]}]
+    set tail [expr {[dict get $devices mtail id] + [dict get $devices mbank id]}]
+    set ratio [expr {[dict get $devices mbank id] / [dict get $devices mtail id] \
+        * [dict get $record devices mtail fingers] / [dict get $record devices mbank fingers]}]
+    list [expr {abs($pair - $tail) / $tail < 0.01}] [expr {abs($ratio - 1.0) < 0.03}]
+} -result {1 1}
+
+test size-phase2-3 {the bank node sits below the tail by the switch's drop, against a hand I R} -constraints tables -body {
+    set nodes [dict get $record corners tt phase2 nodes]
+    set drop [expr {[dict get $nodes tail] - [dict get $nodes bank]}]
+    set resistance [::pausize::size::gate_resistance tt [dict get $record devices mbanksw fingers] 0 \
+        [dict get $nodes bank]]
+    set hand [expr {[dict get $record corners tt phase2 devices mbank id] * $resistance}]
+    puts [format "size.test: bank switch drop at tt %.2f mV, hand I R %.2f mV" [expr {1e3 * $drop}] \
+        [expr {1e3 * $hand}]]
+    expr {$drop > 0 && abs($drop - $hand) / $hand < 0.1}
+} -result 1
+
+# Wiring read back from a layout
+test size-wiring-1 {vout, the summing node with ct, and the wiring across Ci are read apart} -body {
+    set wiring [::pausize::integrator::wiring [file join $root tests cases size_wiring.spice]]
+    lmap key {vout vsum ci} {format %.3f [dict get $wiring $key]}
+} -result {0.100 0.050 0.050}
+
+test size-wiring-2 {a netlist without wiring on ct fails} -body {
+    set path [file join [::tcltest::temporaryDirectory] no_ct.spice]
+    set channel [open $path w]
+    puts $channel "* no ct\n.subckt integrator vout\nCw0 vout vss 100f\nCw1 vsum vss 20f\n.ends"
+    close $channel
+    ::pausize::integrator::wiring $path
+} -returnCodes error -result {the netlist has no wiring on ct}
+
+test size-wiring-3 {the GBW with the wiring read back is gm1/(2 pi CL) by hand, below the pre-layout one} -constraints tables -body {
+    set wired [::pausize::integrator::wire $record {vout 0.15 vsum 0.26 ci 0.06}]
+    set device [dict get $wired corners tt phase2 devices m2]
+    set ci [expr {12e-15 * [dict get $record cap_unit fF] + 0.06e-12}]
+    set summing [expr {12e-15 * [dict get $record cap_unit fF] + [dict get $device cgg] + 0.26e-12}]
+    set load [expr {0.25e-12 + 0.15e-12 + $ci * $summing / ($ci + $summing)}]
+    set hand [expr {[dict get $device gm] / (2 * acos(-1) * $load)}]
+    set gbw [dict get $wired corners tt gbw]
+    puts [format "size.test: GBW at tt with wiring %.2f MHz, hand %.2f MHz, with the allowances %.2f MHz" \
+        [expr {1e-6 * [dict get $gbw wired_hz]}] [expr {1e-6 * $hand}] [expr {1e-6 * [dict get $gbw prelayout_hz]}]]
+    list [expr {abs([dict get $gbw wired_hz] / $hand - 1.0) < 1e-6}] \
+        [expr {[dict get $gbw wired_hz] < [dict get $gbw prelayout_hz]}] [dict get $wired wiring] \
+        [expr {[dict get $wired devices] eq [dict get $record devices]}]
+} -result {1 1 {vout 0.15 vsum 0.26 ci 0.06} 1}
+
+test size-wiring-4 {the pre-layout GBW is the sizing's static unity-gain frequency within 1 %} -constraints tables -body {
+    set off {}
+    foreach corner [::pausize::corners::all] {
+        set gbw [dict get $record corners $corner gbw prelayout_hz]
+        set static [dict get $record corners $corner figures ugf_static_hz]
+        if {abs($gbw / $static - 1.0) > 0.01} {
+            lappend off $corner
+        }
+    }
+    set off
+} -result {}
+
+test size-wiring-5 {a record without phase 2 predictions fails} -constraints tables -body {
+    set old $record
+    dict unset old corners tt phase2
+    ::pausize::integrator::wire $old {vout 0.15 vsum 0.26 ci 0.06}
+} -returnCodes error -result {the design record has no phase 2 prediction of m2 at tt; size it again}
 
 # Start-up branches and their latch
 test size-startup-1 {each start-up source and diode has eight times the fingers of its reference device} -constraints tables -body {

@@ -152,6 +152,23 @@ test table-3.7 {a table without its temperature fails} -body {
     load [file join $scratch notemp] tt k1 text
 } -returnCodes error -match glob -result {table '*notemp/tt/k1.txt' has no 'temp' in its header}
 
+test table-3.7.1 {a new table folder drops the tables loaded from the old one} -body {
+    small table_small k1
+    dir [file join $scratch no_tables] text
+    fetch tt k1
+} -cleanup {
+    forget
+    dir ""
+} -returnCodes error -match glob -result {*no_tables*}
+
+test table-3.7.2 {the same folder set again keeps the tables loaded from it} -body {
+    small table_small k1
+    dir ""
+    expr {[dict size [fetch tt k1]] > 0}
+} -cleanup {
+    forget
+} -result 1
+
 test table-3.8 {an unknown corner fails before any file is read} -body {
     small table_small k1
     forget

@@ -171,6 +171,16 @@ test tile-risers-6 {no free column fails} -body {
     ::pausize::tile::place_risers $tracks {} {} {1.0}
 } -returnCodes error -result {no free riser column for net 'b'}
 
+test tile-risers-6.1 {a net confined to a gap that a longer riser took goes first on a second try} -body {
+    set tracks [channels {row row cap} {a {16.5 17.5}} {a {16.5 17.5} c {9.0 11.0}} {c {9.0 11.0}}]
+    dict map {net x} [::pausize::tile::place_risers $tracks {} {17.0} {16.0 17.0 18.0}] {format %.1f $x}
+} -result {c 17.0 a 16.0}
+
+test tile-risers-6.2 {the second try still fails when the confined net has no gap at all} -body {
+    set tracks [channels {row cap} {a {1 2}} {c {1 2}}]
+    ::pausize::tile::place_risers $tracks {a c} {} {1.0 2.0}
+} -returnCodes error -result {no free riser column for net 'c'}
+
 test tile-risers-7 {a plain net keeps the guard distance from a quiet one} -body {
     set tracks [channels {row row row} {q {9.9 10.1} b {10.3 10.5}} {q {9.9 10.1} b {10.3 10.5}} {q {9.9 10.1}}]
     ::pausize::tile::place_risers $tracks {} {} {7.0 10.0 12.95 13.05} {q}

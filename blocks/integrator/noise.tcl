@@ -49,90 +49,6 @@ namespace eval ::pausize::noise {
 source [file join $::pausize::noise::here .. .. lib bench.tcl]
 source [file join $::pausize::noise::here .. .. lib mim.tcl]
 
-# Read the subcircuit of a netlist
-#
-# The result holds the subcircuit's name, its ports, its transistors as
-# {name model type d g s b parameters}, its MiM capacitors as {name top bottom
-# parameters} and the index of the .ends line. Continuation lines are joined
-# first. Every other line must be a comment, a plain capacitor or blank, so
-# that no device is silently left out.
-proc ::pausize::noise::read_netlist {path} {
-    set raw [::pausize::mim::lines $path]
-    set lines {}
-    set last -1
-    foreach line $raw {
-        if {[regexp {^\+(.*)$} $line -> rest]} {
-            if {$last < 0} {
-                error "continuation line with nothing before it: $line"
-            }
-            lset lines $last "[lindex $lines $last] $rest"
-            continue
-        }
-
-        # Join a continuation to the last statement, past comments and blank
-        # lines, as ngspice does
-        set text [string trim $line]
-        if {$text ne "" && [string index $text 0] ne "*"} {
-            set last [llength $lines]
-        }
-        lappend lines $line
-    }
-
-    set result [dict create name {} ports {} transistors {} capacitors {} lines $lines ends -1]
-    set index -1
-    foreach line $lines {
-        incr index
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "*"} continue
-        if {[dict get $result ends] >= 0 && [string tolower $text] ne ".end"} {
-            error "netlist line after .ends: $line"
-        }
-        set words [regexp -all -inline {\S+} $text]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            if {[dict get $result name] ne ""} {
-                error "second subcircuit in the netlist: $line"
-            }
-            dict set result name [lindex $words 1]
-            dict set result ports [lrange $words 2 end]
-            continue
-        }
-        if {$first eq ".ends"} {
-            dict set result ends $index
-            continue
-        }
-        if {[string index $first 0] eq "c" && [llength $words] == 4} continue
-        if {[string index $first 0] eq "x"} {
-            if {[llength $words] >= 6 && [regexp {_(n|p)fet_} [lindex $words 5] -> type]} {
-                lassign $words name d g s b model
-                dict lappend result transistors \
-                    [list $name $model $type $d $g $s $b [lrange $words 6 end] $index]
-                continue
-            }
-            if {[llength $words] >= 4 && [string match *cap_mim* [lindex $words 3]]} {
-                lassign $words name top bottom
-                dict lappend result capacitors [list $name $top $bottom [lrange $words 3 end]]
-                continue
-            }
-        }
-        error "unparsed netlist line: $line"
-    }
-    if {[dict get $result name] eq "" || [dict get $result ends] < 0} {
-        error "no complete subcircuit in $path"
-    }
-    return $result
-}
-
-# Name a net of the cell as the testbench sees it
-#
-# The testbench joins each port to a node of the same name.
-proc ::pausize::noise::node {netlist net} {
-    if {$net in [dict get $netlist ports]} {
-        return $net
-    }
-    return xdut.$net
-}
-
 # Find the closed switches of phase 2, grouped by the net pair they join
 #
 # A transistor is a switch when its gate is a control net, and it is closed
@@ -192,7 +108,7 @@ proc ::pausize::noise::probe_deck {testbench netlist pairs} {
         incr index
         lassign $pair a b
         lappend lines [format "Bprobe%d %s %s i='%g * v(select)'" \
-            $index [node $netlist $a] [node $netlist $b] $probe]
+            $index [::pausize::bench::node $netlist $a] [::pausize::bench::node $netlist $b] $probe]
     }
 
     lappend lines "" "* copies of the MiM halves of Cs" "Vcopy copy 0 0 ac 1"
@@ -206,13 +122,13 @@ proc ::pausize::noise::probe_deck {testbench netlist pairs} {
     lappend lines "" ".control" "set num_threads=1" "dc Vselect -1 1 1" \
         "let held = v(vout)\[1\]" "echo \"vout_v = \$&held\""
     foreach net [controls $netlist] {
-        lappend lines "let level = v([node $netlist $net])\[1\]" "echo \"level_$net = \$&level\""
+        lappend lines "let level = v([::pausize::bench::node $netlist $net])\[1\]" "echo \"level_$net = \$&level\""
     }
     set index 0
     dict for {pair names} $pairs {
         incr index
         lassign $pair a b
-        lappend lines "let drop = v([node $netlist $a]) - v([node $netlist $b])" \
+        lappend lines "let drop = v([::pausize::bench::node $netlist $a]) - v([::pausize::bench::node $netlist $b])" \
             "let up = drop\[2\]" "let down = drop\[0\]" \
             "echo \"probe${index}_up = \$&up\"" "echo \"probe${index}_down = \$&down\""
     }
@@ -491,7 +407,7 @@ proc ::pausize::noise::main {arguments} {
     }
 
     # Find the closed switches and the capacitor ratio
-    set netlist [read_netlist $path]
+    set netlist [::pausize::bench::cell $path]
     set pairs [closed $netlist]
     set areas [::pausize::mim::areas $path $capacitors]
     set ratio [expr {([dict get $areas csa] + [dict get $areas csb]) / [dict get $areas ci]}]

@@ -286,6 +286,9 @@ proc ::pausize::integrator::solve_bias {record corner} {
         if {abs($vbpc_next - $vbpc) < 1e-6} break
         set vbpc $vbpc_next
     }
+    if {$i == 40} {
+        error "vbpc did not settle in 40 steps at $corner"
+    }
 
     # NMOS cascode bias from the diode stack
     set vbnc 2.0
@@ -296,6 +299,9 @@ proc ::pausize::integrator::solve_bias {record corner} {
         set vbnc_next [expr {$nmid + [diode_vgs $corner n2 $f(mnc1) $id_nc $nmid]}]
         if {abs($vbnc_next - $vbnc) < 1e-6} break
         set vbnc $vbnc_next
+    }
+    if {$i == 40} {
+        error "vbnc did not settle in 40 steps at $corner"
     }
     return [dict create vbn $vbn vbr $vbn vbpc $vbpc vbpr $vbpc vbnc $vbnc vbncr $vbnc \
         nmid $nmid id_ref $ibias id_pb $id_pb id_nc $id_nc]
@@ -418,11 +424,57 @@ proc ::pausize::integrator::bank_kick {record corner vbn tail} {
     return [expr {[dict get $devices mbank fingers] * $charge / $line}]
 }
 
+# Voltage of the bank node in phase 2
+#
+# The bank's drain reaches the tail through its switch, so it sits below the
+# tail by the switch's drop at the bank current. The drop is searched within
+# 0.1 V first, and over the whole tail voltage when it is larger.
+proc ::pausize::integrator::bank_node {record corner vbn tail} {
+    foreach low [list [expr {max(0.0, $tail - 0.1)}] 0.0] steps {24 40} {
+        if {$low == 0.0 || [bank_excess $record $corner $vbn $tail $low] < 0} break
+    }
+    set high $tail
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[bank_excess $record $corner $vbn $tail $middle] > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Current that the bank sinks beyond what its switch passes, at one bank node
+proc ::pausize::integrator::bank_excess {record corner vbn tail node} {
+    variable targets
+    set bank [dict get $record devices mbank]
+    set switch [dict get $record devices mbanksw]
+    set sunk [expr {[dict get $bank fingers] \
+        * [dict get [::pausize::table::at $corner [dict get $bank unit] $vbn $node 0] id]}]
+    set passed [expr {[dict get $switch fingers] * [dict get [::pausize::table::at $corner \
+        [dict get $switch unit] [expr {[dict get $targets vdd] - $node}] [expr {$tail - $node}] $node] id]}]
+    return [expr {$sunk - $passed}]
+}
+
 # Solve the OTA at one corner with the output at vout, in phase 1 or 2
 #
-# In phase 2 the bank adds its current at the tail voltage, with vbn raised
+# In phase 2 the bank adds its current from below its switch, with vbn raised
 # by the bank's kick unless kick is 0, as in a DC operating point.
 proc ::pausize::integrator::solve_ota {record corner bias vout {phase 1} {kick 1}} {
+    variable solved
+    set key [list $corner $vout $phase $kick $bias [dict get $record devices]]
+    if {![info exists solved]} {
+        set solved [dict create]
+    }
+    if {![dict exists $solved $key]} {
+        dict set solved $key [solve_ota_once $record $corner $bias $vout $phase $kick]
+    }
+    return [dict get $solved $key]
+}
+
+# Solve the OTA once, as solve_ota without its memory of earlier solutions
+proc ::pausize::integrator::solve_ota_once {record corner bias vout phase kick} {
     variable targets
     set vdd [dict get $targets vdd]
     set vcm [dict get $targets vcm]
@@ -430,7 +482,6 @@ proc ::pausize::integrator::solve_ota {record corner bias vout {phase 1} {kick 1
     foreach name {m1 m3 m5 m7 mtail mbank} {
         set f($name) [dict get $devices $name fingers]
     }
-    set tail_fingers [expr {$phase == 2 ? $f(mtail) + $f(mbank) : $f(mtail)}]
     set vbn [dict get $bias vbn]
     set vbnc [dict get $bias vbnc]
     set vbpc [dict get $bias vbpc]
@@ -444,7 +495,12 @@ proc ::pausize::integrator::solve_ota {record corner bias vout {phase 1} {kick 1
     set p_out 2.9
     for {set i 0} {$i < 60} {incr i} {
         set gate [expr {$phase == 2 && $kick ? $vbn + [bank_kick $record $corner $vbn $tail] : $vbn}]
-        set itail [expr {$tail_fingers * [dict get [::pausize::table::at $corner n2 $gate $tail 0] id]}]
+        set itail [expr {$f(mtail) * [dict get [::pausize::table::at $corner n2 $gate $tail 0] id]}]
+        set bank 0.0
+        if {$phase == 2} {
+            set bank [bank_node $record $corner $gate $tail]
+            set itail [expr {$itail + $f(mbank) * [dict get [::pausize::table::at $corner n2 $gate $bank 0] id]}]
+        }
         set id [expr {$itail / 2.0}]
         set tail_next [expr {$vcm - [vgs $corner n1 $f(m1) $id [expr {$n - $tail}] $tail]}]
         set n [expr {$vbnc - [vgs $corner n1 $f(m3) $id [expr {max(0.0, $x - $n)}] $n]}]
@@ -455,12 +511,15 @@ proc ::pausize::integrator::solve_ota {record corner bias vout {phase 1} {kick 1
         if {abs($tail_next - $tail) < 1e-7} break
         set tail [expr {0.5 * ($tail + $tail_next)}]
     }
-    return [dict create tail $tail n1 $n n2 $vn_out x $x p1 $p p2 $p_out \
+    if {$i == 60} {
+        error "the OTA's operating point did not settle in 60 steps at $corner"
+    }
+    return [dict create tail $tail n1 $n n2 $vn_out x $x p1 $p p2 $p_out bank $bank \
         itail $itail vout $vout vbn_held $gate]
 }
 
-# Terminal voltages of every biased device at one corner, as magnitudes
-proc ::pausize::integrator::terminals {record bias ota} {
+# Terminal voltages of the devices of the given roles at one corner, as magnitudes
+proc ::pausize::integrator::terminals {record bias ota {roles bias}} {
     variable targets
     set vdd [dict get $targets vdd]
     set vcm [dict get $targets vcm]
@@ -469,11 +528,10 @@ proc ::pausize::integrator::terminals {record bias ota} {
     dict set nodes vss 0.0
     dict set nodes vcm $vcm
     dict set nodes vsum $vcm
-    dict set nodes bank 0.0
 
     set result [dict create]
     dict for {name device} [dict get $record devices] {
-        if {[dict get $device role] ni {bias}} continue
+        if {[dict get $device role] ni $roles} continue
         foreach terminal {d g s b} {
             set v($terminal) [dict get $nodes [dict get $device $terminal]]
         }
@@ -492,12 +550,17 @@ proc ::pausize::integrator::terminals {record bias ota} {
 }
 
 # Predict every biased device at one corner from its own terminal voltages
-proc ::pausize::integrator::predict {record corner} {
+#
+# Phase 1 has the holds closed and the bank off. Phase 2 adds the bank at its
+# mirror current, without the kick of a switching edge, as in an operating
+# point with the held lines tied to their branches.
+proc ::pausize::integrator::predict {record corner {phase 1}} {
     variable targets
     set bias [solve_bias $record $corner]
-    set ota [solve_ota $record $corner $bias [dict get $targets vout_mid]]
+    set ota [solve_ota $record $corner $bias [dict get $targets vout_mid] $phase 0]
+    set roles [expr {$phase == 2 ? {bias bank} : {bias}}]
     set predictions [dict create]
-    dict for {name voltages} [terminals $record $bias $ota] {
+    dict for {name voltages} [terminals $record $bias $ota $roles] {
         lassign $voltages vgs vds vsb
         set unit [dict get $record devices $name unit]
         set fingers [dict get $record devices $name fingers]
@@ -649,6 +712,68 @@ proc ::pausize::integrator::margin {record} {
     return $result
 }
 
+# Read the wiring of the OTA's load from an extracted netlist, in pF
+#
+# In phase 2 the top plate ct joins the summing node, so its wiring counts
+# there. Wiring between vout and the summing node acts across Ci.
+proc ::pausize::integrator::wiring {path} {
+    set wires [::pausize::mim::wiring $path]
+    set total [dict create vout 0.0 vsum 0.0 ct 0.0]
+    foreach wire $wires {
+        lassign $wire a b value
+        foreach net [lsort -unique [list $a $b]] {
+            if {[dict exists $total $net]} {
+                dict set total $net [expr {[dict get $total $net] + $value}]
+            }
+        }
+    }
+    foreach net {vout vsum ct} {
+        if {[dict get $total $net] <= 0} {
+            error "the netlist has no wiring on $net"
+        }
+    }
+    set across [::pausize::mim::coupling $wires vout vsum]
+    set joined [::pausize::mim::coupling $wires ct vsum]
+    return [dict create \
+        vout [expr {1e-3 * ([dict get $total vout] - $across)}] \
+        vsum [expr {1e-3 * ([dict get $total vsum] + [dict get $total ct] - $across - 2 * $joined)}] \
+        ci [expr {1e-3 * $across}]]
+}
+
+# GBW of phase 2 without the kick, gm1/(2 pi CL), from the record's predictions
+#
+# CL is the next stage, the wiring of vout, and Ci with the wiring across it
+# in series with the summing node: Cs, the input device's gate and the node's
+# wiring. Without wiring read back from a layout, the allowances stand in.
+proc ::pausize::integrator::gbw {record corner {wiring {}}} {
+    variable targets
+    if {$wiring eq {}} {
+        set wiring [dict create vout [dict get $targets cwiring_pF] \
+            vsum [dict get $targets cwiring_vsum_pF] ci 0.0]
+    }
+    if {![dict exists $record corners $corner phase2 devices m2]} {
+        error "the design record has no phase 2 prediction of m2 at $corner; size it again"
+    }
+    set device [dict get $record corners $corner phase2 devices m2]
+    set unit [expr {1e-15 * [dict get $record cap_unit fF] * [cap_factor $corner]}]
+    set cs [expr {([dict get $record caps csa units] + [dict get $record caps csb units]) * $unit}]
+    set ci [expr {[dict get $record caps ci units] * $unit + 1e-12 * [dict get $wiring ci]}]
+    set summing [expr {$cs + [dict get $device cgg] + 1e-12 * [dict get $wiring vsum]}]
+    set load [expr {1e-12 * ([dict get $targets cload_pF] + [dict get $wiring vout]) \
+        + $ci * $summing / ($ci + $summing)}]
+    return [dict create gbw_hz [expr {[dict get $device gm] / (2 * acos(-1) * $load)}] \
+        cload_pf [expr {1e12 * $load}]]
+}
+
+# Add the wiring read back from a layout and the GBW with it at every corner
+proc ::pausize::integrator::wire {record wiring} {
+    dict set record wiring $wiring
+    foreach corner [dict keys [dict get $record corners]] {
+        dict set record corners $corner gbw wired_hz [dict get [gbw $record $corner $wiring] gbw_hz]
+    }
+    return $record
+}
+
 # Size the integrator and predict it at every corner
 proc ::pausize::integrator::size {} {
     set record [choose]
@@ -656,7 +781,10 @@ proc ::pausize::integrator::size {} {
     foreach corner [::pausize::corners::all] {
         set prediction [predict $record $corner]
         dict set record corners $corner $prediction
+        dict set record corners $corner phase2 [predict $record $corner 2]
         dict set record corners $corner figures [figures $record $corner $prediction]
+        dict set record corners $corner gbw [dict create prelayout_hz \
+            [dict get [gbw $record $corner] gbw_hz]]
         dict set record corners $corner startup \
             [solve_startup $record $corner [dict get $prediction nodes] $prediction]
     }
@@ -688,21 +816,37 @@ proc ::pausize::integrator::report {record} {
             [dict get $data corner] [dict get $data level]]
     }
     lappend lines "" "Left out of the predictions (no bias current): [join [dict get $record left_out] {, }]"
+    if {[dict exists $record wiring]} {
+        set wiring [dict get $record wiring]
+        lappend lines "" [format "Wiring read back from the layout: %.1f fF on vout, %.1f fF on the summing\
+            node, %.1f fF across Ci" [expr {1e3 * [dict get $wiring vout]}] \
+            [expr {1e3 * [dict get $wiring vsum]}] [expr {1e3 * [dict get $wiring ci]}]]
+    }
     dict for {corner data} [dict get $record corners] {
-        lappend lines "" "Corner $corner" \
-            [format "  %-9s %9s %9s %9s %7s %7s %7s %7s" device "id uA" "gm uS" "gds nS" vgs vds vsb vdsat]
-        dict for {name entry} [dict get $data devices] {
-            lappend lines [format "  %-9s %9.3f %9.2f %9.2f %7.3f %7.3f %7.3f %7.3f" $name \
-                [expr {1e6 * [dict get $entry id]}] [expr {1e6 * [dict get $entry gm]}] \
-                [expr {1e9 * [dict get $entry gds]}] [dict get $entry vgs] [dict get $entry vds] \
-                [dict get $entry vsb] [dict get $entry vdsat]]
+        foreach {title prediction} [list "Corner $corner, phase 1 (holds closed, bank off)" $data \
+                "Corner $corner, phase 2 (bank on, without the kick)" [dict get $data phase2]] {
+            lappend lines "" $title \
+                [format "  %-9s %9s %9s %9s %7s %7s %7s %7s" device "id uA" "gm uS" "gds nS" vgs vds vsb vdsat]
+            dict for {name entry} [dict get $prediction devices] {
+                lappend lines [format "  %-9s %9.3f %9.2f %9.2f %7.3f %7.3f %7.3f %7.3f" $name \
+                    [expr {1e6 * [dict get $entry id]}] [expr {1e6 * [dict get $entry gm]}] \
+                    [expr {1e9 * [dict get $entry gds]}] [dict get $entry vgs] [dict get $entry vds] \
+                    [dict get $entry vsb] [dict get $entry vdsat]]
+            }
+            set nodes {}
+            dict for {node value} [dict get $prediction nodes] {
+                if {[string match id_* $node] || $node eq "itail"} continue
+                lappend nodes [format "%s %.3f" $node $value]
+            }
+            lappend lines "  nodes (V): [join $nodes {, }]"
         }
-        set nodes {}
-        dict for {node value} [dict get $data nodes] {
-            if {[string match id_* $node] || $node eq "itail"} continue
-            lappend nodes [format "%s %.3f" $node $value]
+        set line [format "  GBW in phase 2 without the kick %.1f MHz with the wiring allowances" \
+            [expr {1e-6 * [dict get $data gbw prelayout_hz]}]]
+        if {[dict exists $data gbw wired_hz]} {
+            append line [format ", %.1f MHz with the wiring read back" \
+                [expr {1e-6 * [dict get $data gbw wired_hz]}]]
         }
-        lappend lines "  nodes (V): [join $nodes {, }]"
+        lappend lines $line
         set noise [dict get $data figures noise]
         lappend lines [format "  noise estimate %.1f uV at the input: %.1f uV across Ci from the pair and the mirror\
             (gm7/gm1 %.2f), kT/Cs %.1f uV" [dict get $noise vn_in_uv] [dict get $noise vn_ci_uv] \
