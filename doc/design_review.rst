@@ -73,10 +73,13 @@ Findings of the first review
    * - 6
      - An opened power-down net can leave the off current under the limit, so the fault would go unseen.
      - serious
-     - The fault patch cuts ``pd`` between the port and its inverter, and the testbench keeps the reference source on
-       during power-down.
-     - Not covered yet. The ``pd_open`` faults are later work (pending rows ``unbuilt:fault:pd_open_lvs`` and
-       ``unbuilt:fault:pd_open_off``).
+     - The fault patch (``tests/faults/pd_open.patch``) cuts ``pd`` between the port and its inverter in the tiler,
+       and the testbench keeps the reference source on during power-down. The NMOS clamps take ``pd`` straight
+       from the port, so only the PMOS clamps and the ``ibias`` switch read active, and the faulted figure is
+       about 2.3 uA rather than 50 uA (finding 32).
+     - Faults ``pd_open_lvs`` and ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 7990de3: LVS
+       fails, the port ``pd`` lacking the inverter's two gates, and ``i_off`` at the corners reads 2,293.5 nA to
+       2,326.8 nA against 100 nA.
    * - 7
      - An ideal 2 uA source into an opened ``ibias`` branch drives the node to hundreds of volts.
      - serious
@@ -124,13 +127,18 @@ Findings of the first review
      - minor
      - The tail devices use L = 2 um, and each prediction is read from the corner's table at the device's own terminal
        voltages, which the sizing solves for at that corner.
-     - ``tests/size.test`` (phase 1 tail current within 1.6 uA of 8 uA and phase 2 current between 60 uA and 100 uA at
-       every corner, input pair currents summing to the tail). The ``trust`` bench is later work.
+     - ``trust`` bench at every corner in the sign-off of the clean-clone CI run of commit 7990de3: ``mtail`` and
+       ``mbank`` within 1.2 % of the record in ID in both states at ss/-20 C. ``tests/size.test`` (phase 1 tail
+       current within 1.6 uA of 8 uA, phase 2 current between 60 uA and 100 uA at every corner, input pair currents
+       summing to the tail).
    * - 13
      - Switches and clamps carry no current, so a relative error against them is 0/0.
      - minor
      - Only devices that carry bias current are predicted, and the design record lists the ones left out.
-     - ``tests/size.test`` (switches and clamps listed as left out). The ``trust`` bench is later work.
+     - ``tests/trust.test`` (``trust-compare-4``, a device predicted and measured without current left out and
+       listed; ``trust-compare-5``, one predicted without current that carries some reads as a large error;
+       ``trust-compare-6``, a device without a prediction listed). ``tests/size.test`` (switches and clamps listed
+       as left out). The ``trust`` bench prints the devices left out in each state.
    * - 14
      - The gain select branch tested at exactly the 2 % trip limit, where comparator noise decides.
      - minor
@@ -446,23 +454,30 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
    * - 29
      - GBW taken as the unity-gain frequency, which the mirror node's pole holds to about 0.8 of the GBW.
      - serious
-     - The ``trust`` bench is to read the GBW at 2 MHz in the single-pole region.
-     - Not covered yet. The ``trust`` bench is later work (pending row ``integrator:spec:gbw_match``).
+     - The ``trust`` bench reads the GBW as the open-loop gain at 2 MHz times 2 MHz, and predicts gm1/(2 pi CL) with
+       the wiring of ``vout``, the summing node and across Ci read back from the extracted netlist. It prints the
+       unity-gain frequency and the phase margin beside it.
+     - ``trust.gbw_err_pct`` at every corner in the sign-off of the clean-clone CI run of commit 7990de3 (6.8 % to
+       8.6 %, with the unity-gain frequency at about 0.86 of the GBW). ``tests/trust.test`` (``trust-gbw-4``, the
+       read against a hand single-pole calculation, with and without a second pole).
    * - 30
      - The ``trust`` bench compares a phase 2 operating point with predictions of phase 1.
      - serious
-     - The ``trust`` bench is to run two operating points against two sets of predictions.
-     - Not covered yet. The ``trust`` bench is later work (pending rows ``integrator:spec:gm_match`` and
-       ``integrator:spec:id_match``).
+     - The design record predicts phase 1 and phase 2 with the bank on at its mirror current and its switch's drop
+       solved, and the ``trust`` bench runs both operating points against them, ``mbank`` included in phase 2.
+     - ``trust.gm_err_pct`` and ``trust.id_err_pct`` at every corner in both states in the sign-off of the
+       clean-clone CI run of commit 7990de3 (gm within 2.1 % and ID within 2.2 % of the record and the table).
+       ``tests/size.test`` (``size-phase2-1`` to ``size-phase2-3``).
    * - 31
      - ``power`` and ``noise`` at 33 runs each, and faults re-running the sampled rows, bring the CI run close to
        60 minutes on 2 cores.
      - serious
      - The ``power`` bench runs its clocked part at a 1 ns step, and its off run, where nothing switches, at
        10 ns. The faults are to re-run the rows at the corners only.
-     - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. The CI run of commit
-       e15eee3 took 2,055 s on 2 cores (finding 10). A ``power`` run misses its budget of 25 s, taking 42.0 s to
-       68.3 s. The faults are later work (pending rows ``unbuilt:fault:*``).
+     - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. Each fault re-runs
+       one row at the corners only: the five faults took 192 s of the sign-off in the clean-clone CI run of commit
+       7990de3, which took 1,938 s on 2 cores in all. A ``power`` run misses its budget of 25 s, taking 30.6 s to
+       51.6 s in that run.
    * - 32
      - With the power-down inverter's input cut, ngspice finds the floating gate singular, and a bench that does
        not converge does not catch the fault.
@@ -471,8 +486,8 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - ``tests/power_sim.test`` (``power-sim-1.2``: the bench's deck solves the off state of the schematic with the
        inverter's input cut). The block then drew 2.05 uA at tt, the reference current flowing through the closed
        ``ibias`` branch into the clamped ``vbr``, so the fault's expected figure is about 2 uA rather than the
-       50 uA of finding 6. The fault itself is later work (pending rows ``unbuilt:fault:pd_open_lvs`` and
-       ``unbuilt:fault:pd_open_off``).
+       50 uA of finding 6. The fault ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 7990de3
+       converged at all three corners (2,293.5 nA to 2,326.8 nA against 100 nA).
 
 Findings of the start-up work
 -----------------------------
@@ -632,6 +647,81 @@ at ss and 85 C. Each was judged with ``signoff sim`` on the extracted layout of 
        out by the reset.
      - "Noise of the first integrator", section "How the bench measures it".
 
+Findings of the trust work
+--------------------------
+
+These were found while the ``trust`` bench and the planted faults were built. Each was judged with ``signoff sim``
+on the extracted layout, in a copy of the project for the faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ngspice buffers what it prints and writes its messages at once, so a note of gmin stepping from the second
+       operating point landed inside a printed line of the first, and the bench could not read it.
+     - moderate
+     - The bench helper catches ngspice's messages apart and puts them after its output in the log. Every bench
+       that reads a log gains from it.
+     - ``trust`` bench, every line between its markers read in each of its runs in the clean-clone CI run of commit
+       7990de3. An unread line fails (``tests/trust.test``, ``trust-read-2``).
+   * - T2
+     - The tail fault could not be tiled. With a quarter of the tail's fingers the bottom rows fold into three, and
+       ``vbn``, which may rise only in the gaps between capacitor columns, found every gap taken by longer risers.
+       A smaller design of the same block would fail the same way.
+     - serious
+     - A net that finds no riser column moves ahead of the others and the placement starts again. The landed layout
+       is unchanged (KLayout's layout diff of the GDS before and after).
+     - ``tests/tile.test`` (``tile-risers-6.1`` and ``tile-risers-6.2``). Fault ``tail_quarter`` in the sign-off
+       of the clean-clone CI run of commit 7990de3 (192.7 ns to 195.4 ns).
+   * - T3
+     - With W and L swapped in the table sweep, the sizing cannot run: no transmission gate of up to 16 fingers is
+       fast enough, and the OTA's solution puts the PMOS cascode's source above ``vdd``. A bench that re-sized the
+       design from the faulted tables would stop, and a stopped bench catches nothing.
+     - serious
+     - The ``trust`` bench takes the design record as the sizing step wrote it and also reads each device from the
+       table at the voltages that the operating point gives its nets. The fault rebuilds only the tables.
+     - Fault ``table_wl_swap`` in the sign-off of the clean-clone CI run of commit 7990de3 (5,771 % to 7,183 %).
+       ``tests/trust.test`` (``trust-compare-9`` to ``trust-compare-11``, ``trust-table-1`` and
+       ``trust-table-2``).
+   * - T4
+     - The table step's own check does not see a sweep with W and L swapped, because a table's header records the
+       unit's W and L from ``lib/devices.tcl`` and not from the deck that was simulated.
+     - minor
+     - None. The ``trust`` bench catches such tables against the extracted layout.
+     - Fault ``table_wl_swap``.
+   * - T5
+     - A lookup that mixes up the corners shows only where several corners are loaded in one process. A bench that
+       predicted its own corner alone would pass the fault ``table_wrong_corner``.
+     - moderate
+     - The ``trust`` bench compares the predictions of the design record, which the sizing step makes for every
+       corner in one run.
+     - Fault ``table_wrong_corner`` in the sign-off of the clean-clone CI run of commit 7990de3 (18.9 % at
+       ss/-20 C, its worst corner).
+   * - T6
+     - Pointing the table reader at another folder or form kept serving the tables already loaded from the first.
+     - minor
+     - ``::pausize::table::dir`` drops the loaded tables when the folder or the form changes.
+     - ``tests/table.test`` (``table-3.7.1`` and ``table-3.7.2``).
+   * - T7
+     - The sizing's solutions of the bias network and the OTA returned their last values when they did not settle.
+       The landed design settles in at most 14 of 60 steps and 3 of 40.
+     - minor
+     - Each solution fails when it does not settle within its steps.
+     - ``tests/size.test`` (``size-solve-1``).
+   * - T8
+     - The GBW predicted with the wiring read back stays 7 % to 9 % above the bench, because the drain junctions and
+       overlaps on ``vout`` (18 fingers of ``m4``, ``m6`` and the reset switches, about 68 fF at tt from an AC check
+       of one finger of each kind) are not in it. With them the prediction at tt is 62.5 MHz, the bench's figure.
+     - minor
+     - None. The row allows 20 %, and the tables hold no drain capacitance to predict them from.
+     - ``trust.gbw_err_pct`` in the sign-off of the clean-clone CI run of commit 7990de3.
+
 Predicted and measured unity-gain frequency
 -------------------------------------------
 
@@ -661,6 +751,6 @@ switching edge. The record gives that case as ``ugf_static_hz``: at tt, gm1 = 41
 The schematic figure implies an effective load of 418.5 uS / (2 pi x 62.5 MHz) = 1.07 pF, so the device
 capacitance at the output adds about 0.16 pF that the prediction leaves out. The extracted figure implies 1.32 pF.
 The extraction puts 194 fF of wiring on ``vout`` and 184 fF on ``vsum``. The same runs give a phase margin of 58.1
-degrees on the schematic and 55.0 degrees after extraction. The comparison catches a factor of 2 in gm or in the
-load, but the wiring allowances are too small for this layout. The ``trust`` bench and its 20 % row are later work,
-and the prediction will need the extracted wiring of ``vout`` and ``vsum`` before that row can pass.
+degrees on the schematic and 55.0 degrees after extraction. Part of the gap is the mirror node's pole, which holds
+the unity-gain frequency under the GBW (finding 29). The ``trust`` bench therefore reads the GBW at 2 MHz and
+predicts it with the wiring read back; "Trusting the numbers" gives its figures.

@@ -37,7 +37,7 @@ under `build/`:
 | Output | Contents |
 |---|---|
 | `build/tables/<corner>/<unit>.tbl` | gm/ID table of one unit finger at one corner (binary form) |
-| `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, and each biased device's predicted ID, gm, gds and VGS at each corner |
+| `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, each biased device's predicted ID, gm, gds and VGS at each corner in phase 1 and in phase 2 with the bank on, and the GBW of phase 2 |
 | `build/integrator/integrator.spice` | schematic netlist |
 | `build/gds/integrator.gds` | layout |
 
@@ -174,10 +174,23 @@ The benches are run by the sign-off on the extracted netlist.
 | `noise` (`blocks/integrator/noise.tcl`) | `vn_in_uv`, the noise per sample at the input: `.noise` across Ci of the phase 2 network with each closed switch replaced by its probed on-resistance, divided by Cs/Ci, with kT/Cs of the sampling added; `vn_out_uv`, the same at the output; and the three largest contributors |
 | `power` (`blocks/integrator/power.tcl`) | `i_off_na`, the mean `vdd` current from 1.5 us to 2.5 us of a run that is active until `pd` rises at 0.5 us, with the clocks stopped and the reference source on; and `t_wake_us`, from the fall of `pd` to the end of the first phase 2 after which every end-of-phase output lies within 1 mV of the same instance's own final value, with `rst` held high for 0.6 us and a 1 V step in every cycle after it. It prints the time at which each held line comes within 1 mV of its final level |
 | `dac` (`blocks/integrator/dac.tcl`) | `step_err_mv`, the worst error of the output step of the four DAC codes, each from reset, against Cs/Ci (vin - vref), with Csa, Csb and Ci read from the extracted netlist |
+| `trust` (`blocks/integrator/trust.tcl`) | `gm_err_pct` and `id_err_pct`, the worst error of a biased device's summed fingers at the operating points of phase 1 and of phase 2 with the bank on, against the design record's prediction and against the table read at the measured voltages; `gbw_err_pct`, the predicted GBW with the wiring read back against the open-loop gain at 2 MHz times 2 MHz; and beside them `gbw_mhz`, `gbw_predicted_mhz`, `gbw_prelayout_mhz`, `ugf_mhz` and `pm_deg` |
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
 To run one bench while you design, use for example
 `signoff sim signoff/integrator.toml openloop --corner tt --samples 0`.
+
+`pausize size integrator -record build/integrator/record.dict -wiring NETLIST -out FOLDER` takes the design record as
+it stands, reads the wiring of `vout`, the summing node and across Ci back from an extracted netlist, and adds the
+GBW with that wiring beside the pre-layout one. The `trust` bench runs it on the netlist that it judges.
+
+## Planted faults
+
+`signoff/integrator.toml` lists five faults, each a patch under `tests/faults/` that the sign-off applies to a copy
+of the project, builds and runs against one check: the table builder sweeping with W and L swapped and the table
+lookup taking another corner's table (`spec:gm_match`), the sizing giving the tail a quarter of its fingers
+(`spec:settle_at_corners`), and the tiler cutting `pd` from the power-down inverter (`lvs` and
+`spec:i_off_at_corners`). `doc/trust.md` gives the figure expected of each and the figure that the run gave.
 
 ## Documents
 
@@ -189,4 +202,5 @@ To run one bench while you design, use for example
 | `doc/settling.md` | the tail that follows the phases, the held bias lines and the settling figures |
 | `doc/power.md` | power-down, the start-up branches and the wake-up figures |
 | `doc/noise.md` | the noise bench, the noise figures and the sizing for noise |
+| `doc/trust.md` | the trust bench, the predictions against the extracted layout, and the planted faults |
 | `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |
