@@ -280,10 +280,10 @@ test size-phase2-3 {the bank node sits below the tail by the switch's drop, agai
 } -result 1
 
 # Wiring read back from a layout
-test size-wiring-1 {vout, the summing node with ct, and the wiring across Ci are read apart} -body {
+test size-wiring-1 {vout, the summing node with ct, and the wiring across Ci from vout to both are read apart} -body {
     set wiring [::pausize::integrator::wiring [file join $root tests cases size_wiring.spice]]
     lmap key {vout vsum ci} {format %.3f [dict get $wiring $key]}
-} -result {0.100 0.050 0.050}
+} -result {0.100 0.050 0.058}
 
 test size-wiring-2 {a netlist without wiring on ct fails} -body {
     set path [file join [::tcltest::temporaryDirectory] no_ct.spice]

@@ -715,7 +715,7 @@ proc ::pausize::integrator::margin {record} {
 # Read the wiring of the OTA's load from an extracted netlist, in pF
 #
 # In phase 2 the top plate ct joins the summing node, so its wiring counts
-# there. Wiring between vout and the summing node acts across Ci.
+# there. Wiring from vout to the summing node or to ct acts across Ci.
 proc ::pausize::integrator::wiring {path} {
     set wires [::pausize::mim::wiring $path]
     set total [dict create vout 0.0 vsum 0.0 ct 0.0]
@@ -732,7 +732,7 @@ proc ::pausize::integrator::wiring {path} {
             error "the netlist has no wiring on $net"
         }
     }
-    set across [::pausize::mim::coupling $wires vout vsum]
+    set across [expr {[::pausize::mim::coupling $wires vout vsum] + [::pausize::mim::coupling $wires vout ct]}]
     set joined [::pausize::mim::coupling $wires ct vsum]
     return [dict create \
         vout [expr {1e-3 * ([dict get $total vout] - $across)}] \

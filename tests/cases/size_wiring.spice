@@ -6,4 +6,5 @@ Cw2 vsum vss 20f
 Cw3 ct vsum 10f
 Cw4 ct cba 30f
 Cw5 x vss 5f
+Cw6 ct vout 8f
 .ends
