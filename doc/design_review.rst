@@ -77,7 +77,7 @@ Findings of the first review
        and the testbench keeps the reference source on during power-down. The NMOS clamps take ``pd`` straight
        from the port, so only the PMOS clamps and the ``ibias`` switch read active, and the faulted figure is
        about 2.3 uA rather than 50 uA (finding 32).
-     - Faults ``pd_open_lvs`` and ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 7990de3: LVS
+     - Faults ``pd_open_lvs`` and ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 2fd4e52: LVS
        fails, the port ``pd`` lacking the inverter's two gates, and ``i_off`` at the corners reads 2,293.5 nA to
        2,326.8 nA against 100 nA.
    * - 7
@@ -127,7 +127,7 @@ Findings of the first review
      - minor
      - The tail devices use L = 2 um, and each prediction is read from the corner's table at the device's own terminal
        voltages, which the sizing solves for at that corner.
-     - ``trust`` bench at every corner in the sign-off of the clean-clone CI run of commit 7990de3: ``mtail`` and
+     - ``trust`` bench at every corner in the sign-off of the clean-clone CI run of commit 2fd4e52: ``mtail`` and
        ``mbank`` within 1.2 % of the record in ID in both states at ss/-20 C. ``tests/size.test`` (phase 1 tail
        current within 1.6 uA of 8 uA, phase 2 current between 60 uA and 100 uA at every corner, input pair currents
        summing to the tail).
@@ -457,8 +457,8 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - The ``trust`` bench reads the GBW as the open-loop gain at 2 MHz times 2 MHz, and predicts gm1/(2 pi CL) with
        the wiring of ``vout``, the summing node and across Ci read back from the extracted netlist. It prints the
        unity-gain frequency and the phase margin beside it.
-     - ``trust.gbw_err_pct`` at every corner in the sign-off of the clean-clone CI run of commit 7990de3 (6.8 % to
-       8.6 %, with the unity-gain frequency at about 0.86 of the GBW). ``tests/trust.test`` (``trust-gbw-4``, the
+     - ``trust.gbw_err_pct`` at every corner in the sign-off of the clean-clone CI run of commit 2fd4e52 (7.8 % to
+       9.5 %, with the unity-gain frequency at about 0.86 of the GBW). ``tests/trust.test`` (``trust-gbw-4``, the
        read against a hand single-pole calculation, with and without a second pole).
    * - 30
      - The ``trust`` bench compares a phase 2 operating point with predictions of phase 1.
@@ -466,7 +466,7 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - The design record predicts phase 1 and phase 2 with the bank on at its mirror current and its switch's drop
        solved, and the ``trust`` bench runs both operating points against them, ``mbank`` included in phase 2.
      - ``trust.gm_err_pct`` and ``trust.id_err_pct`` at every corner in both states in the sign-off of the
-       clean-clone CI run of commit 7990de3 (gm within 2.1 % and ID within 2.2 % of the record and the table).
+       clean-clone CI run of commit 2fd4e52 (gm within 2.1 % and ID within 2.2 % of the record and the table).
        ``tests/size.test`` (``size-phase2-1`` to ``size-phase2-3``).
    * - 31
      - ``power`` and ``noise`` at 33 runs each, and faults re-running the sampled rows, bring the CI run close to
@@ -475,9 +475,9 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - The ``power`` bench runs its clocked part at a 1 ns step, and its off run, where nothing switches, at
        10 ns. The faults are to re-run the rows at the corners only.
      - The comparison of the clocked part at 0.2 ns and 1 ns is recorded in ``doc/power.md``. Each fault re-runs
-       one row at the corners only: the five faults took 192 s of the sign-off in the clean-clone CI run of commit
-       7990de3, which took 1,938 s on 2 cores in all. A ``power`` run misses its budget of 25 s, taking 30.6 s to
-       51.6 s in that run.
+       one row at the corners only: the five faults took 229 s of the sign-off in the clean-clone CI run of commit
+       2fd4e52, which took 2,002 s on 2 cores in all. A ``power`` run misses its budget of 25 s, taking 33.5 s to
+       55.5 s in that run.
    * - 32
      - With the power-down inverter's input cut, ngspice finds the floating gate singular, and a bench that does
        not converge does not catch the fault.
@@ -486,7 +486,7 @@ at ss and 85 C and the CI budget were reviewed before this work. The findings ar
      - ``tests/power_sim.test`` (``power-sim-1.2``: the bench's deck solves the off state of the schematic with the
        inverter's input cut). The block then drew 2.05 uA at tt, the reference current flowing through the closed
        ``ibias`` branch into the clamped ``vbr``, so the fault's expected figure is about 2 uA rather than the
-       50 uA of finding 6. The fault ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 7990de3
+       50 uA of finding 6. The fault ``pd_open_off`` in the sign-off of the clean-clone CI run of commit 2fd4e52
        converged at all three corners (2,293.5 nA to 2,326.8 nA against 100 nA).
 
 Findings of the start-up work
@@ -669,7 +669,8 @@ on the extracted layout, in a copy of the project for the faults.
      - The bench helper catches ngspice's messages apart and puts them after its output in the log. Every bench
        that reads a log gains from it.
      - ``trust`` bench, every line between its markers read in each of its runs in the clean-clone CI run of commit
-       7990de3. An unread line fails (``tests/trust.test``, ``trust-read-2``).
+       2fd4e52. ``tests/trust.test`` (``trust-log-1``, the messages of a stand-in ngspice put after its output with
+       its lines whole; ``trust-read-2``, an unread line fails).
    * - T2
      - The tail fault could not be tiled. With a quarter of the tail's fingers the bottom rows fold into three, and
        ``vbn``, which may rise only in the gaps between capacitor columns, found every gap taken by longer risers.
@@ -678,7 +679,7 @@ on the extracted layout, in a copy of the project for the faults.
      - A net that finds no riser column moves ahead of the others and the placement starts again. The landed layout
        is unchanged (KLayout's layout diff of the GDS before and after).
      - ``tests/tile.test`` (``tile-risers-6.1`` and ``tile-risers-6.2``). Fault ``tail_quarter`` in the sign-off
-       of the clean-clone CI run of commit 7990de3 (192.7 ns to 195.4 ns).
+       of the clean-clone CI run of commit 2fd4e52 (192.7 ns to 195.4 ns).
    * - T3
      - With W and L swapped in the table sweep, the sizing cannot run: no transmission gate of up to 16 fingers is
        fast enough, and the OTA's solution puts the PMOS cascode's source above ``vdd``. A bench that re-sized the
@@ -686,7 +687,7 @@ on the extracted layout, in a copy of the project for the faults.
      - serious
      - The ``trust`` bench takes the design record as the sizing step wrote it and also reads each device from the
        table at the voltages that the operating point gives its nets. The fault rebuilds only the tables.
-     - Fault ``table_wl_swap`` in the sign-off of the clean-clone CI run of commit 7990de3 (5,771 % to 7,183 %).
+     - Fault ``table_wl_swap`` in the sign-off of the clean-clone CI run of commit 2fd4e52 (5,771 % to 7,183 %).
        ``tests/trust.test`` (``trust-compare-9`` to ``trust-compare-11``, ``trust-table-1`` and
        ``trust-table-2``).
    * - T4
@@ -701,7 +702,7 @@ on the extracted layout, in a copy of the project for the faults.
      - moderate
      - The ``trust`` bench compares the predictions of the design record, which the sizing step makes for every
        corner in one run.
-     - Fault ``table_wrong_corner`` in the sign-off of the clean-clone CI run of commit 7990de3 (18.9 % at
+     - Fault ``table_wrong_corner`` in the sign-off of the clean-clone CI run of commit 2fd4e52 (18.9 % at
        ss/-20 C, its worst corner).
    * - T6
      - Pointing the table reader at another folder or form kept serving the tables already loaded from the first.
@@ -715,12 +716,20 @@ on the extracted layout, in a copy of the project for the faults.
      - Each solution fails when it does not settle within its steps.
      - ``tests/size.test`` (``size-solve-1``).
    * - T8
-     - The GBW predicted with the wiring read back stays 7 % to 9 % above the bench, because the drain junctions and
+     - The GBW predicted with the wiring read back stays 8 % to 10 % above the bench, because the drain junctions and
        overlaps on ``vout`` (18 fingers of ``m4``, ``m6`` and the reset switches, about 68 fF at tt from an AC check
-       of one finger of each kind) are not in it. With them the prediction at tt is 62.5 MHz, the bench's figure.
+       of one finger of each kind) are not in it. With them the prediction at tt is 63.0 MHz, within 1 % of the
+       bench's 62.5 MHz.
      - minor
      - None. The row allows 20 %, and the tables hold no drain capacitance to predict them from.
-     - ``trust.gbw_err_pct`` in the sign-off of the clean-clone CI run of commit 7990de3.
+     - ``trust.gbw_err_pct`` in the sign-off of the clean-clone CI run of commit 2fd4e52.
+   * - T9
+     - The first reading of the wiring counted the 10.4 fF from ``vout`` to the top plate ``ct`` as load on
+       ``vout`` and on the summing node. In phase 2 ``ct`` joins the summing node, so that wiring acts across Ci.
+     - minor
+     - Wiring from ``vout`` to the summing node or to ``ct`` is read as wiring across Ci. The GBW predicted at tt
+       rose from 66.7 MHz to 67.3 MHz.
+     - ``tests/size.test`` (``size-wiring-1``, a case with wiring from ``ct`` to ``vout``).
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

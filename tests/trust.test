@@ -99,6 +99,28 @@ set cell [::pausize::bench::cell [file join $cases cell.spice]]
 set record [::pausize::record::read [file join $cases record.dict]]
 set log [readText [file join $cases log.txt]]
 
+# Log of a run whose messages and output are written apart
+test trust-log-1 {ngspice's messages follow its output and leave its lines whole} -body {
+    variable root
+    set folder [file join $root fake]
+    file mkdir [file join $folder bin]
+    set fake [file join $folder bin ngspice]
+    writeText $fake "#!/bin/sh\nprintf 'gain_at_gbw = 3.3'\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\nprintf '0\\nunity_read_hz = 5e7\\n'\n"
+    file attributes $fake -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $folder bin]:$path"
+    array unset ::auto_execs ngspice
+    try {
+        set output [::pausize::bench::simulate $folder fake "* fake\n.end\n"]
+    } finally {
+        set ::env(PATH) $path
+        array unset ::auto_execs ngspice
+    }
+    list [::pausize::bench::measures $output {gain_at_gbw unity_read_hz}] \
+        [regexp {unity_read_hz = 5e7\n+\* ngspice messages\nNote: Starting dynamic gmin stepping} $output] \
+        [file exists [file join $folder fake.err]]
+} -result {{gain_at_gbw 3.30 unity_read_hz 5e7} 1 0}
+
 # Units of the extracted fingers
 test trust-kind-1 {each finger is named by its model, W and L} -body {
     lmap transistor [dict get $cell transistors] {::pausize::trust::kind $transistor}

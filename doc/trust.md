@@ -3,9 +3,9 @@
 The sizing predicts every biased device of the integrator from the gm/ID tables, and the `trust` bench holds those
 predictions against the extracted layout at every corner. On the landed layout the worst device is within
 2.1 % of its predicted gm and 2.2 % of its predicted ID, against 10 % each, and the GBW predicted with the wiring
-read back lies 6.8 % to 8.6 % above the AC bench, against 20 %. Five planted faults show that the rows catch what
+read back lies 7.8 % to 9.5 % above the AC bench, against 20 %. Five planted faults show that the rows catch what
 they are meant to catch. Every figure in this document comes from the sign-off of the clean-clone CI run of commit
-7990de3 unless a run of its own is named.
+2fd4e52 unless a run of its own is named.
 
 ## What the design record predicts
 
@@ -32,8 +32,8 @@ testbench with one ngspice run per corner.
 
 1. It adds the wiring of the OTA's load, read back from the extracted netlist, to the design record as the sizing
    step wrote it (`pausize size integrator -record build/integrator/record.dict -wiring NETLIST`). The wiring of
-   `vout`, the summing node with the top plate `ct` that joins it in phase 2, and the wiring across Ci are read
-   apart.
+   `vout`, the summing node with the top plate `ct` that joins it in phase 2, and the wiring from `vout` to either
+   of them, which acts across Ci, are read apart.
 2. It assigns every extracted finger to a device of the record by its unit (model, W and L), its gate net and its
    channel nets in either order. A finger with every terminal on one rail is a dummy. A finger that belongs to no
    device, two devices on the same nets, or a device whose finger count differs from the record's fails the run.
@@ -70,9 +70,9 @@ beside the record's.
 | `id_err_pct` | 10 % | 2.19 % (`m1`, phase 1, table) | 1.56 % (`m2`, phase 1, table) | 1.75 % (`m2`, phase 2, table) |
 | worst gm against the record | | 1.34 % (`m4`, phase 1) | 1.44 % (`m4`, phase 1) | 1.36 % (`m6`, phase 1) |
 | worst ID against the record | | 1.20 % (`m2`, phase 1) | 1.15 % (`m2`, phase 1) | 1.33 % (`mpc`, phase 2) |
-| `gbw_err_pct` | 20 % | 6.78 % | 8.56 % | 6.97 % |
+| `gbw_err_pct` | 20 % | 7.76 % | 9.51 % | 7.99 % |
 | `gbw_mhz` | | 62.48 | 66.34 | 57.05 |
-| `gbw_predicted_mhz` | | 66.72 | 72.02 | 61.03 |
+| `gbw_predicted_mhz` | | 67.33 | 72.65 | 61.61 |
 | `gbw_prelayout_mhz` | | 73.37 | 78.77 | 67.50 |
 | `ugf_mhz` | | 53.66 | 57.37 | 48.96 |
 | `pm_deg` | | 59.1 | 59.9 | 58.6 |
@@ -85,10 +85,11 @@ The record errs by about 1 % in ID at every corner, because the testbench's PMOS
 the 2 uA that the sizing assumes, and every bias current is mirrored from it. The table alone is within about 2 %.
 
 The GBW is read in the single-pole region because the mirror node's pole holds the unity-gain frequency to about
-0.86 of the GBW, with about 59 degrees of phase margin. The prediction with the wiring read back stays 7 % to 9 %
+0.86 of the GBW, with about 59 degrees of phase margin. The prediction with the wiring read back stays 8 % to 10 %
 above the bench, because it leaves out the drain junctions and overlaps on `vout`: 18 fingers of `m4`, `m6` and the
 two reset switches. An AC check of one finger of each kind at its operating point at tt gave 3.9 fF, 3.6 fF and
-3.8 fF, about 68 fF in all, and with it the prediction at tt falls from 66.7 MHz to 62.5 MHz, the bench's figure.
+3.8 fF, about 68 fF in all, and with it the prediction at tt falls from 67.3 MHz to 63.0 MHz, within 1 % of the
+bench.
 Without the wiring read back, the first sizing's allowances put the prediction 17 % to 19 % above the bench.
 
 `tests/trust.test` checks the 2 MHz read against a hand single-pole calculation: gm = 418 uS into 1 pF gives
@@ -113,9 +114,9 @@ runs the named check. Each patch's first lines say that it is a deliberate test 
 The tail fault settles later than the hand estimate, as the sizing's estimates err short where the bench binds
 (design review, finding N7), and both miss the row by a factor of three or more.
 
-The sign-off reports only the worst corner of a caught fault. A `signoff sim` of the trust bench on a copy of the
-project during this work, with the wrong-corner patch and `make all`, gave 14.5 % at ff/85 C and a GBW prediction
-24.5 % off there, which fails `gbw_match` as well.
+The sign-off reports only the worst corner of a caught fault. A `signoff sim` of the trust bench on a clone of
+commit 2fd4e52 with the wrong-corner patch and `make all` gave 14.5 % at ff/85 C and a GBW prediction 25.7 % off
+there, which fails `gbw_match` as well.
 
 The table faults point at `gm_match`. With W and L swapped, the sizing cannot run at all (no transmission gate of up
 to 16 fingers is fast enough, and the OTA's solution puts the PMOS cascode's source above `vdd`), so the fault
