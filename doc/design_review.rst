@@ -738,8 +738,8 @@ The design record predicts the unity-gain frequency of the OTA in phase 2 as gm1
 load: the 0.25 pF next stage, Ci in series with Cs, the input capacitance and 0.15 pF of summing-node wiring, and
 0.1 pF of output wiring. The ``openloop`` bench measures the frequency where v(vout)/(v(vcm) - v(vsum)) falls to
 0 dB with the same load, at a DC operating point, where the bank carries its mirror current without the kick of a
-switching edge. The record gives that case as ``ugf_static_hz``: at tt, gm1 = 418.5 uS and CL = 0.908 pF, so
-73.4 MHz. With the kick, the record's ``ugf_hz`` is 101.9 MHz.
+switching edge. The record gave that case as ``ugf_static_hz`` (now ``gbw prelayout_hz``): at tt, gm1 = 418.5 uS
+and CL = 0.908 pF, so 73.4 MHz. With the kick, the record's ``ugf_hz`` is 101.9 MHz.
 
 .. list-table::
    :header-rows: 1

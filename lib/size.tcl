@@ -122,6 +122,14 @@ proc ::pausize::size::transmission_gate {corners range capacitance limit {parasi
         [format %.3g $limit] s over $range"
 }
 
+# Terminal voltages of a device as the magnitudes {vgs vds vsb} of its type
+proc ::pausize::size::magnitudes {type d g s b} {
+    if {$type eq "n"} {
+        return [list [expr {$g - $s}] [expr {$d - $s}] [expr {$s - $b}]]
+    }
+    return [list [expr {$s - $g}] [expr {$s - $d}] [expr {$b - $s}]]
+}
+
 # Add one device to a record
 proc ::pausize::size::device {recordVar name unit fingers drain gate source role} {
     upvar 1 $recordVar record

@@ -308,17 +308,14 @@ test size-wiring-3 {the GBW with the wiring read back is gm1/(2 pi CL) by hand, 
         [expr {[dict get $wired devices] eq [dict get $record devices]}]
 } -result {1 1 {vout 0.15 vsum 0.26 ci 0.06} 1}
 
-test size-wiring-4 {the pre-layout GBW is the sizing's static unity-gain frequency within 1 %} -constraints tables -body {
-    set off {}
-    foreach corner [::pausize::corners::all] {
-        set gbw [dict get $record corners $corner gbw prelayout_hz]
-        set static [dict get $record corners $corner figures ugf_static_hz]
-        if {abs($gbw / $static - 1.0) > 0.01} {
-            lappend off $corner
-        }
-    }
-    set off
-} -result {}
+test size-wiring-4 {the pre-layout GBW is gm1/(2 pi CL) by hand with the wiring allowances} -constraints tables -body {
+    set device [dict get $record corners ff_hot phase2 devices m2]
+    set unit [expr {1e-15 * [dict get $record cap_unit fF] * 0.89}]
+    set summing [expr {12 * $unit + [dict get $device cgg] + 0.15e-12}]
+    set load [expr {0.25e-12 + 0.1e-12 + 12 * $unit * $summing / (12 * $unit + $summing)}]
+    set hand [expr {[dict get $device gm] / (2 * acos(-1) * $load)}]
+    expr {abs([dict get $record corners ff_hot gbw prelayout_hz] / $hand - 1.0) < 1e-6}
+} -result 1
 
 test size-wiring-5 {a record without phase 2 predictions fails} -constraints tables -body {
     set old $record

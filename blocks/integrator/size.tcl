@@ -532,19 +532,8 @@ proc ::pausize::integrator::terminals {record bias ota {roles bias}} {
     set result [dict create]
     dict for {name device} [dict get $record devices] {
         if {[dict get $device role] ni $roles} continue
-        foreach terminal {d g s b} {
-            set v($terminal) [dict get $nodes [dict get $device $terminal]]
-        }
-        if {[::pausize::devices::get [dict get $device unit] type] eq "n"} {
-            set vgs [expr {$v(g) - $v(s)}]
-            set vds [expr {$v(d) - $v(s)}]
-            set vsb [expr {$v(s) - $v(b)}]
-        } else {
-            set vgs [expr {$v(s) - $v(g)}]
-            set vds [expr {$v(s) - $v(d)}]
-            set vsb [expr {$v(b) - $v(s)}]
-        }
-        dict set result $name [list $vgs $vds $vsb]
+        set levels [lmap terminal {d g s b} {dict get $nodes [dict get $device $terminal]}]
+        dict set result $name [magnitudes [::pausize::devices::get [dict get $device unit] type] {*}$levels]
     }
     return $result
 }
@@ -582,8 +571,8 @@ proc ::pausize::integrator::predict {record corner {phase 1}} {
 # slews at the phase 2 tail current until the pair's input is within its
 # linear range, I/gm, and settles with the closed-loop time constant from
 # there to the band. The MiM capacitors are taken at the corner's setting.
-# The unity-gain frequency is given with and without the kick of vbn, the
-# latter for the openloop bench, whose operating point has no kick.
+# The unity-gain frequency is that with the kick of vbn; the GBW without it,
+# as the DC operating points of the benches have it, is given by gbw.
 proc ::pausize::integrator::settling {record corner bias} {
     variable targets
     set vcm [dict get $targets vcm]
@@ -622,7 +611,7 @@ proc ::pausize::integrator::settling {record corner bias} {
         gm1_static_us [expr {1e6 * $gm(0)}] cs_pf [expr {1e12 * $cs}] ci_pf [expr {1e12 * $ci}] \
         beta $beta cload_phase2_pf [expr {1e12 * $cload}] \
         ugf_hz [expr {$gm1 / (2 * acos(-1) * $cload)}] \
-        ugf_static_hz [expr {$gm(0) / (2 * acos(-1) * $cload)}] tau_ns [expr {1e9 * $tau}] \
+        tau_ns [expr {1e9 * $tau}] \
         t_slew_ns [expr {1e9 * $slewing}] t_linear_ns [expr {1e9 * $settling}] \
         t_settle_ns [expr {1e9 * ($slewing + $settling)}]]
 }

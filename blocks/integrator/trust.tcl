@@ -34,7 +34,7 @@ namespace eval ::pausize::trust {
     # Tolerance of a finger's W and L against its unit, in um
     variable size_tolerance 1e-3
 }
-foreach name {bench devices corners table record} {
+foreach name {bench devices corners table size record} {
     source [file join $::pausize::trust::here .. .. lib $name.tcl]
 }
 
@@ -238,21 +238,17 @@ proc ::pausize::trust::at_measured {record corner predictions nets} {
     set result [dict create]
     dict for {name prediction} $predictions {
         set device [dict get $record devices $name]
+        set levels {}
         foreach terminal {d g s b} {
             set net [dict get $device $terminal]
             if {![dict exists $nets $net]} {
                 error "no level of net $net, the $terminal of $name"
             }
-            set v($terminal) [dict get $nets $net]
+            lappend levels [dict get $nets $net]
         }
         set unit [dict get $device unit]
-        if {[::pausize::devices::get $unit type] eq "n"} {
-            set point [::pausize::table::at $corner $unit [expr {$v(g) - $v(s)}] \
-                [expr {$v(d) - $v(s)}] [expr {$v(s) - $v(b)}]]
-        } else {
-            set point [::pausize::table::at $corner $unit [expr {$v(s) - $v(g)}] \
-                [expr {$v(s) - $v(d)}] [expr {$v(b) - $v(s)}]]
-        }
+        set point [::pausize::table::at $corner $unit \
+            {*}[::pausize::size::magnitudes [::pausize::devices::get $unit type] {*}$levels]]
         set fingers [dict get $device fingers]
         dict set result $name [dict create id [expr {$fingers * [dict get $point id]}] \
             gm [expr {$fingers * [dict get $point gm]}]]
@@ -357,7 +353,7 @@ proc ::pausize::trust::gbw {gain predicted} {
 #
 # The record is taken as the sizing step wrote it, so that its predictions
 # are the ones compared.
-proc ::pausize::trust::predict {folder netlist} {
+proc ::pausize::trust::wired_record {folder netlist} {
     variable root
     set output [file join [file normalize $folder] record]
     set command [list [info nameofexecutable] [file join $root bin pausize] size integrator \
@@ -386,7 +382,7 @@ proc ::pausize::trust::main {arguments} {
     # Take the design record's predictions and assign the fingers
     ::pausize::corners::load [file join $root signoff integrator.limits.toml]
     ::pausize::table::dir [file join $root build tables]
-    set record [predict $folder $path]
+    set record [wired_record $folder $path]
     foreach keys {devices {phase2 devices} {gbw wired_hz}} {
         if {![dict exists $record corners $corner {*}$keys]} {
             error "the design record has no [join $keys { }] at $corner"

@@ -103,15 +103,15 @@ record's own figures, and the bank switch's drop against I R of the switch from 
 Each fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project before it builds and
 runs the named check. Each patch's first lines say that it is a deliberate test bug.
 
-| Fault | Patch of | Build | Must fail | Expected by hand | The run gave |
+| Fault | Patch of | Build | Must fail | Expected | The run gave |
 |---|---|---|---|---|---|
-| `table_wl_swap` | the table builder | the tables of tt, ss/-20 C and ff/85 C | `spec:gm_match` | ID and gm scaled by about (L/W)^2, from 1/100 (n05) to 16 times (p8): thousands of percent at the measured voltages | 5,771 % to 7,183 % |
-| `table_wrong_corner` | the table lookup | `make all` | `spec:gm_match` | the tt prediction of `m3` against the corner's own: about 17 % at ss/-20 C and 16 % at ff/85 C | 18.9 % at ss/-20 C, 2.1 % at tt |
-| `tail_quarter` | the sizing | `make all` | `spec:settle_at_corners` | 17 uA in phase 2: about 130 ns with the wiring allowances, about 160 ns with the extracted wiring and the mirror pole | 192.7 ns to 195.4 ns |
+| `table_wl_swap` | the table builder | the tables of tt, ss/-20 C and ff/85 C | `spec:gm_match` | ID and gm scaled by about (L/W)^2 of the unit sizes, from 1/100 (n05) to 16 times (p8): thousands of percent at the measured voltages | 5,771 % to 7,183 % |
+| `table_wrong_corner` | the table lookup | `make all` | `spec:gm_match` | the tt prediction of `m3` against the corner's own, both read from the tables: about 17 % at ss/-20 C and 16 % at ff/85 C | 18.9 % at ss/-20 C, 2.1 % at tt |
+| `tail_quarter` | the sizing | `make all` | `spec:settle_at_corners` | the sizing's settling model at 17 uA in phase 2: about 130 ns with the wiring allowances, about 160 ns with the extracted wiring and the mirror pole | 192.7 ns to 195.4 ns |
 | `pd_open_lvs` | the tiler | `make all` | `lvs` | port `pd` without the inverter's two gates | LVS fails: port `pd` lacks one nfet and one pfet gate, and two gate nets are unmatched |
 | `pd_open_off` | the tiler | `make all` | `spec:i_off_at_corners` | about 2.3 uA: 2.05 uA of reference current into `vbr` and 0.3 uA from the start-up diode of `vbpc` | 2,293.5 nA to 2,326.8 nA |
 
-The tail fault settles later than the hand estimate, as the sizing's estimates err short where the bench binds
+The tail fault settles later than the estimate, as the sizing's estimates err short where the bench binds
 (design review, finding N7), and both miss the row by a factor of three or more.
 
 The sign-off reports only the worst corner of a caught fault. A `signoff sim` of the trust bench on a clone of
