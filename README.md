@@ -44,9 +44,9 @@ under `build/`:
 `make test` runs the project tests (`tclsh tests/all.tcl`) and then `signoff run signoff/integrator.toml` whole.
 After a sign-off, `make datasheet` writes its figure tables into the datasheet, `doc/integrator.md`, and `make
 picture` renders the layout picture that the datasheet shows.
-The locked limits are in `signoff/integrator.limits.toml` and `signoff/pixel.limits.toml`, which are copies of the
-project's locked specification and must not be edited. `signoff/pending` lists every row that is not met yet, with
-its reason.
+The locked limits are in `signoff/integrator.limits.toml`, `signoff/pixel.limits.toml` and
+`signoff/modulator.limits.toml`, which are copies of the project's locked specification and must not be edited.
+`signoff/pending` lists every row that is not met yet, with its reason.
 
 ## gm/ID tables
 
