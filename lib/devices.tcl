@@ -2,7 +2,8 @@
 
 namespace eval ::pausize::devices {
     # Each unit finger is one gate of width w over its own source and drain
-    # diffusions, which reach sd um past the gate on either side.
+    # diffusions, which reach sd um past the gate on either side. nv06 is the
+    # pixel's native follower, which the pixel group draws in its own strip.
     variable units [dict create \
         n05 {model sky130_fd_pr__nfet_g5v0d10v5 type n w 5 l 0.5 sd 0.61} \
         n1  {model sky130_fd_pr__nfet_g5v0d10v5 type n w 5 l 1   sd 0.61} \
@@ -11,6 +12,7 @@ namespace eval ::pausize::devices {
         p1  {model sky130_fd_pr__pfet_g5v0d10v5 type p w 5 l 1   sd 0.61} \
         p2  {model sky130_fd_pr__pfet_g5v0d10v5 type p w 5 l 2   sd 0.61} \
         p8  {model sky130_fd_pr__pfet_g5v0d10v5 type p w 2 l 8   sd 0.61} \
+        nv06 {model sky130_fd_pr__nfet_03v3_nvt type n w 1 l 0.6 sd 0.45} \
     ]
 }
 

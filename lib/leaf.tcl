@@ -26,9 +26,13 @@ proc ::leaf::finger {unit {dummy 0}} {
     set xg [expr {$sd + $l / 2.0}]
     set diff ${type}diff
 
-    # Diffusion and gate
+    # Diffusion and gate, native where the model is
+    set gate mv${type}fet
+    if {[string match *_nvt [::pausize::devices::get $unit model]]} {
+        set gate nnfet
+    }
     rect mv$diff 0 0 $width $w
-    rect mv${type}fet $sd 0 [expr {$sd + $l}] $w
+    rect $gate $sd 0 [expr {$sd + $l}] $w
     rect poly $sd -0.3 [expr {$sd + $l}] 0
     rect poly $sd $w [expr {$sd + $l}] [expr {$w + 0.8}]
 

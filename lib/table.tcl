@@ -29,6 +29,11 @@ namespace eval ::pausize::table {
     variable directory ""
     variable form binary
     variable cache [dict create]
+
+    # ngspice settings of the kit, which the sign-off runs in too. In the
+    # HSPICE mode the native device's threshold is about 0.1 V higher than
+    # in ngspice's own, while the thick-oxide devices do not move.
+    variable spiceinit {{set ngbehavior=hsa} {set ng_nomodcheck}}
 }
 
 # Expand sweep segments into one axis
@@ -43,6 +48,16 @@ proc ::pausize::table::axis {name} {
         }
     }
     return $values
+}
+
+# Write the kit's ngspice settings into a run folder, where ngspice reads them
+proc ::pausize::table::spiceinit {folder} {
+    variable spiceinit
+    set channel [open [file join $folder .spiceinit] w]
+    foreach line $spiceinit {
+        puts $channel $line
+    }
+    close $channel
 }
 
 # Return the model library of the kit
@@ -173,6 +188,7 @@ proc ::pausize::table::build {root corner_names} {
         set channel [open [file join $folder table.sp] w]
         puts -nonewline $channel [deck $corner $library]
         close $channel
+        spiceinit $folder
         puts "table: wrote [file join build tables $name table.sp]"
     }
 

@@ -358,6 +358,7 @@ proc operating_point_runs {runs} {
     foreach run $runs {
         lassign $run folder points corner
         set probes($folder) [operating_point_deck $folder $points $corner]
+        ::pausize::table::spiceinit $folder
         cd $folder
         lappend channels [open "|ngspice -b op.sp 2>@1" r]
         cd $here
@@ -754,15 +755,26 @@ proc worse {quantity new old reference} {
 
 set fixed_points [fixture points.txt]
 set today [dict create]
+set text_units {}
 foreach line [fixture today.txt] {
     lassign $line corner unit vgs vds vsb
     dict set today [list $corner $unit $vgs $vds $vsb] [lrange $line 5 end]
+    if {$unit ni $text_units} {
+        lappend text_units $unit
+    }
 }
 
-test table-9.1 {the fixtures hold every fixed point of every table} -body {
+# Units added after the text tables have no text figures, so each of their
+# figures must lie within a fixed bound of ngspice instead: the worst error
+# that the compact tables of the first units showed at these points, rounded up.
+variable added_units {nv06}
+variable bounds {id 0.07 gm 0.09 gds 0.1 gmb 0.12 cgg 0.01 vdsat 0.001 vth 0.002}
+
+test table-9.1 {the fixtures hold every fixed point of every table of the first units} -body {
     set missing 0
+    set unlisted [lmap unit $units {expr {$unit in $text_units || $unit in $added_units ? [continue] : $unit}}]
     foreach corner $corners {
-        foreach unit $units {
+        foreach unit $text_units {
             foreach point $fixed_points {
                 if {![dict exists $today [list $corner $unit {*}$point]]} {
                     incr missing
@@ -770,8 +782,8 @@ test table-9.1 {the fixtures hold every fixed point of every table} -body {
             }
         }
     }
-    list [llength $fixed_points] $missing
-} -result {5 0}
+    list [llength $fixed_points] $missing $unlisted
+} -result {5 0 {}}
 
 set fixed_references [dict create]
 
@@ -798,8 +810,19 @@ test table-9.2 {every table is as close to ngspice at the fixed points as the te
             dict set fixed_references [list $corner {*}$request] $reference
             lassign $request unit vgs vds vsb
             set point [at $corner $unit $vgs $vds $vsb]
-            set old [dict get $today [list $corner $unit $vgs $vds $vsb]]
             set compared [expr {$vds == 0 ? {gds cgg vth} : {id gm gds gmb cgg vdsat vth}}]
+            if {$unit ni $text_units} {
+                foreach quantity $compared {
+                    set expected [dict get $reference $quantity]
+                    set now [dict get $point $quantity]
+                    if {[error_of $quantity $now $expected] > [dict get $bounds $quantity]} {
+                        lappend misses [format "%s %s %s at %s %s %s: %.4g, ngspice %.4g, bound %s" \
+                            $corner $unit $quantity $vgs $vds $vsb $now $expected [dict get $bounds $quantity]]
+                    }
+                }
+                continue
+            }
+            set old [dict get $today [list $corner $unit $vgs $vds $vsb]]
             foreach quantity {id gm gds gmb cgg vdsat vth} before $old {
                 if {$quantity ni $compared} {
                     continue

@@ -53,14 +53,18 @@ The locked limits are in `signoff/integrator.limits.toml`, `signoff/pixel.limits
 `pausize table` sweeps every unit finger in ngspice at every corner of the specification and writes one table for
 each finger and corner, `build/tables/<corner>/<unit>.tbl`. A row that holds its figure at a corner moved to
 another temperature adds that case as a corner of its own: the row `settle_slow_hot` adds `ss_cold_t85`, ss at
-85 C with the slow corner's parasitics, so that the sizing predicts it too. A table holds ID, gm, gds, gmb, Cgg, VDSAT and VTH on
-this grid:
+85 C with the slow corner's parasitics, so that the sizing predicts it too. A table holds ID, gm, gds, gmb, Cgg,
+VDSAT and VTH on this grid:
 
 | Axis | Points |
 |---|---|
 | VGS | 0 to 2.2 V in 20 mV steps, then to 3.3 V in 50 mV steps |
 | VDS | 0 to 0.3 V in 25 mV steps, to 1.0 V in 50 mV steps, then to 3.3 V in 100 mV steps |
 | VSB | 0 to 2.0 V in 250 mV steps |
+
+ngspice runs the sweeps with the kit's settings (`ngbehavior=hsa`), in a `.spiceinit` that `pausize table` writes
+into each corner's folder, because the sign-off simulates in that mode too. The thick-oxide devices give the same
+figures in either mode, but the native follower of the pixel (`nv06`) has a threshold about 0.1 V higher in it.
 
 ID is the current into the drain terminal, so at high VDS and temperature it includes a few percent of
 impact-ionisation current. A p finger's voltages and currents are stored as positive magnitudes. A lookup
@@ -83,7 +87,8 @@ on a 10 mV VGS grid, took 484 MB, and the sizing from them took 85 s on the same
 Both table forms were compared with fresh ngspice operating points at five fixed points in every table
 (`tests/table.test`). Their worst error is 6.9 % in ID and 11 % in gmb, in weak inversion at ss/-40 C with the body
 bias halfway between two VSB rows. The first landing's text tables were off by 7.4 % and 12 % at the same points,
-because both grids share the 250 mV VSB step.
+because both grids share the 250 mV VSB step. The pixel's follower unit came after the text tables, so its figures
+are held to those worst errors of the first units instead of to a text table.
 
 ## Source tree
 
