@@ -349,16 +349,20 @@ proc operating_point_values {output points probes} {
     return $results
 }
 
-# Run operating points of several decks at once, each {folder points corner}
+# Run operating points of several decks at once, each {folder points corner ?mode?}
 #
 # Loading the model library takes most of a run, so the decks run side by side.
+# Each runs with the kit's settings, as the tables are swept, unless its mode
+# is plain, which is ngspice's own mode that the text tables were swept in.
 proc operating_point_runs {runs} {
     set channels {}
     set here [pwd]
     foreach run $runs {
-        lassign $run folder points corner
+        lassign $run folder points corner mode
         set probes($folder) [operating_point_deck $folder $points $corner]
-        ::pausize::table::spiceinit $folder
+        if {$mode ne "plain"} {
+            ::pausize::table::spiceinit $folder
+        }
         cd $folder
         lappend channels [open "|ngspice -b op.sp 2>@1" r]
         cd $here
@@ -719,7 +723,10 @@ test table-8.11 {the table step lists a corner with a refused table and passes a
 # Each figure of the compact tables must be as close to a fresh ngspice
 # operating point as the text tables were, within a small slack. Both share
 # the 0.25 V VSB step, whose error in weak inversion is several percent, so a
-# fixed bound would hide a regression inside that error.
+# fixed bound would hide a regression inside that error. The text tables were
+# swept in ngspice's own mode and the compact ones in the kit's HSPICE mode,
+# which moves a thick-oxide device's ID by about 1 % at ss/-20 C, so each form
+# is compared with an operating point in its own mode.
 variable slack {id 0.005 gm 0.005 gds 0.005 gmb 0.005 cgg 0.002 vdsat 0.0001 vth 0.0001}
 variable absolute {vdsat vth}
 
@@ -746,10 +753,15 @@ proc error_of {quantity value reference} {
     return [expr {abs($value / $reference - 1)}]
 }
 
-# Tell whether a new figure is further from the reference than the old one by more than the slack
-proc worse {quantity new old reference} {
+# Tell whether a new figure is further from its reference than an old one from its own
+#
+# The old figure's reference is the new one's unless given.
+proc worse {quantity new old reference {old_reference {}}} {
     variable slack
-    expr {[error_of $quantity $new $reference] > [error_of $quantity $old $reference]
+    if {$old_reference eq ""} {
+        set old_reference $reference
+    }
+    expr {[error_of $quantity $new $reference] > [error_of $quantity $old $old_reference]
         + [dict get $slack $quantity]}
 }
 
@@ -786,6 +798,7 @@ test table-9.1 {the fixtures hold every fixed point of every table of the first 
 } -result {5 0 {}}
 
 set fixed_references [dict create]
+set plain_references [dict create]
 
 test table-9.2 {every table is as close to ngspice at the fixed points as the text tables were} -body {
     forget
@@ -802,12 +815,15 @@ test table-9.2 {every table is as close to ngspice at the fixed points as the te
     }
     set runs {}
     foreach corner $corners {
-        lappend runs [list [file join $scratch fixed_$corner] $requests $corner]
+        lappend runs [list [file join $scratch fixed_$corner] $requests $corner] \
+            [list [file join $scratch plain_$corner] $requests $corner plain]
     }
-    puts "table.test: ngspice operating points at [join $corners {, }]"
-    foreach corner $corners results [operating_point_runs $runs] {
-        foreach request $requests reference $results {
+    puts "table.test: ngspice operating points at [join $corners {, }], in both modes"
+    set results [operating_point_runs $runs]
+    foreach corner $corners {now plain} $results {
+        foreach request $requests reference $now plain_reference $plain {
             dict set fixed_references [list $corner {*}$request] $reference
+            dict set plain_references [list $corner {*}$request] $plain_reference
             lassign $request unit vgs vds vsb
             set point [at $corner $unit $vgs $vds $vsb]
             set compared [expr {$vds == 0 ? {gds cgg vth} : {id gm gds gmb cgg vdsat vth}}]
@@ -828,14 +844,16 @@ test table-9.2 {every table is as close to ngspice at the fixed points as the te
                     continue
                 }
                 set expected [dict get $reference $quantity]
+                set expected_then [dict get $plain_reference $quantity]
                 set now [dict get $point $quantity]
+                set error_now [error_of $quantity $now $expected]
+                set error_then [error_of $quantity $before $expected_then]
                 lassign $worst($quantity) now_worst then_worst
-                set worst($quantity) [list \
-                    [expr {max([error_of $quantity $now $expected], $now_worst)}] \
-                    [expr {max([error_of $quantity $before $expected], $then_worst)}]]
-                if {[worse $quantity $now $before $expected]} {
-                    lappend misses [format "%s %s %s at %s %s %s: %.4g, text table %.4g, ngspice %.4g" \
-                        $corner $unit $quantity $vgs $vds $vsb $now $before $expected]
+                set worst($quantity) [list [expr {max($error_now, $now_worst)}] \
+                    [expr {max($error_then, $then_worst)}]]
+                if {[worse $quantity $now $before $expected $expected_then]} {
+                    lappend misses [format "%s %s %s at %s %s %s: %.4g against %.4g, text table %.4g against %.4g" \
+                        $corner $unit $quantity $vgs $vds $vsb $now $expected $before $expected_then]
                 }
             }
         }
@@ -857,6 +875,12 @@ test table-9.3 {a figure just past the slack is worse, in either direction from 
         [worse vth 0.69889 0.7010 0.7]
 } -result {1 0 1 0 1 0 1}
 
+test table-9.5 {each figure is judged against the reference of its own mode} -body {
+    # The old figure is 2.0 % off its own reference and 4.04 % off the new one
+    list [worse id 1.0251e-6 1.0404e-6 1e-6 1.02e-6] [worse id 1.0251e-6 1.0404e-6 1e-6] \
+        [worse id 1.0249e-6 1.0404e-6 1e-6 1.02e-6]
+} -result {1 0 0}
+
 test table-9.4 {a table from the wrong corner is worse than the text tables at the fixed points} -body {
     # The ff_hot table read as tt must fail the comparison at the first point
     forget
@@ -864,8 +888,9 @@ test table-9.4 {a table from the wrong corner is worse than the text tables at t
     set point [at ff_hot n1 1.263 1.537 0.613]
     set old [dict get $today [list tt n1 1.263 1.537 0.613]]
     set reference [dict get $fixed_references {tt n1 1.263 1.537 0.613}]
-    list [worse id [dict get $point id] [lindex $old 0] [dict get $reference id]] \
-        [worse gm [dict get $point gm] [lindex $old 1] [dict get $reference gm]]
+    set plain [dict get $plain_references {tt n1 1.263 1.537 0.613}]
+    list [worse id [dict get $point id] [lindex $old 0] [dict get $reference id] [dict get $plain id]] \
+        [worse gm [dict get $point gm] [lindex $old 1] [dict get $reference gm] [dict get $plain gm]]
 } -result {1 1}
 
 cleanupTests
