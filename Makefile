@@ -1,4 +1,4 @@
-# pausize build of the integrator
+# pausize build of the integrator and the pixel group
 
 PAUSIZE := tclsh bin/pausize
 SIGNOFF := signoff
@@ -9,9 +9,14 @@ ELAPSED = @echo "time: $(1) $$(( $$(date +%s) - $$(cat build/.step_start) )) s"
 SIZE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator.limits.toml \
 	lib/size.tcl lib/record.tcl bin/pausize blocks/integrator/size.tcl
 
-.PHONY: all tables size netlist tile test check signoff bench picture datasheet clean FORCE
+PIXEL_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl lib/size.tcl lib/record.tcl lib/mim.tcl \
+	signoff/pixel.limits.toml bin/pausize blocks/pixel/size.tcl
 
-all: build/gds/integrator.gds build/integrator/integrator.spice
+.PHONY: all tables size netlist tile pixel test check signoff bench picture datasheet clean FORCE
+
+all: build/gds/integrator.gds build/integrator/integrator.spice pixel
+
+pixel: build/gds/pixel_patch.gds build/pixel/pixel_patch.spice
 
 tables: build/tables/done
 size: build/integrator/record.dict
@@ -42,6 +47,22 @@ build/gds/integrator.gds: build/integrator/record.dict lib/tile.tcl lib/record.t
 	$(PAUSIZE) tile integrator
 	$(call ELAPSED,tile)
 
+build/pixel/record.dict: build/tables/done $(PIXEL_SOURCES)
+	$(STAMP)
+	$(PAUSIZE) size pixel
+	$(call ELAPSED,size pixel)
+
+build/pixel/pixel_patch.spice: build/pixel/record.dict
+	$(STAMP)
+	$(PAUSIZE) netlist pixel
+	$(call ELAPSED,netlist pixel)
+
+build/gds/pixel_patch.gds: build/pixel/record.dict lib/tile.tcl lib/leaf.tcl lib/devices.tcl bin/pausize \
+		blocks/pixel/leaf.tcl blocks/pixel/tile.tcl
+	$(STAMP)
+	$(PAUSIZE) tile pixel
+	$(call ELAPSED,tile pixel)
+
 test: all check signoff
 
 check:
@@ -51,19 +72,26 @@ check:
 
 signoff:
 	$(STAMP)
-	$(SIGNOFF) run signoff/integrator.toml
-	$(call ELAPSED,signoff integrator)
+	$(SIGNOFF) run signoff/integrator.toml; status=$$?; \
+		echo "time: signoff integrator $$(( $$(date +%s) - $$(cat build/.step_start) )) s"; \
+		date +%s > build/.step_start; \
+		$(SIGNOFF) run signoff/pixel.toml || status=1; \
+		echo "time: signoff pixel $$(( $$(date +%s) - $$(cat build/.step_start) )) s"; \
+		exit $$status
 
 bench: build/tables/done
 	tclsh bench/tables.tcl
 
-picture: build/gds/integrator.gds
+picture: build/gds/integrator.gds build/gds/pixel_patch.gds
 	$(PYTHON_EXE) doc/layout_picture.py build/gds/integrator.gds doc/integrator_layout.png
+	$(PYTHON_EXE) doc/layout_picture.py build/gds/pixel_quad.gds doc/pixel_quad_layout.png
 
 # The figure tables of the datasheet come from the last sign-off run
 datasheet:
 	tclsh doc/datasheet.tcl -into doc/integrator.md build/signoff/integrator/spec \
 		signoff/integrator.limits.toml signoff/integrator.toml
+	tclsh doc/datasheet.tcl -into doc/pixel.md build/signoff/pixel/spec \
+		signoff/pixel.limits.toml signoff/pixel.toml
 
 clean:
 	rm -rf build

@@ -239,9 +239,10 @@ proc ::pausize::bench::value {times values at} {
 #
 # The result holds the subcircuit's name, its ports, its transistors as
 # {name model type d g s b parameters}, its MiM capacitors as {name top bottom
-# parameters} and the index of the .ends line. Continuation lines are joined
-# first. Every other line must be a comment, a plain capacitor or blank, so
-# that no device is silently left out.
+# parameters}, its diodes as {name anode cathode model parameters} and the
+# index of the .ends line. Continuation lines are joined first. Every other
+# line must be a comment, a plain capacitor or blank, so that no device is
+# silently left out.
 proc ::pausize::bench::cell {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "no netlist at '$path'"
@@ -269,7 +270,7 @@ proc ::pausize::bench::cell {path} {
         lappend lines $line
     }
 
-    set result [dict create name {} ports {} transistors {} capacitors {} lines $lines ends -1]
+    set result [dict create name {} ports {} transistors {} capacitors {} diodes {} lines $lines ends -1]
     set index -1
     foreach line $lines {
         incr index
@@ -303,6 +304,11 @@ proc ::pausize::bench::cell {path} {
             if {[llength $words] >= 4 && [string match *cap_mim* [lindex $words 3]]} {
                 lassign $words name top bottom
                 dict lappend result capacitors [list $name $top $bottom [lrange $words 3 end]]
+                continue
+            }
+            if {[llength $words] >= 4 && [string match sky130_fd_pr__diode_* [lindex $words 3]]} {
+                lassign $words name anode cathode model
+                dict lappend result diodes [list $name $anode $cathode $model [lrange $words 4 end]]
                 continue
             }
         }

@@ -14,7 +14,7 @@ proc ::pausize::record::write {path record} {
 # Read a design record and check its main sections
 proc ::pausize::record::read {path} {
     if {![file exists $path]} {
-        error "no design record at '$path' (run 'pausize size integrator' first)"
+        error "no design record at '$path' (run 'pausize size [file tail [file dirname $path]]' first)"
     }
     set channel [open $path]
     set text [::read $channel]

@@ -4,7 +4,8 @@ pausize sizes and tiles analog blocks on the SKY130 PDK at 3.3 V. It builds gm/I
 every corner of the specification, sizes a circuit from those tables in Tcl, writes the schematic netlist, and tiles
 hand-drawn Magic leaf cells into a layout to the finger counts that the sizing chose. The first block is the first
 integrator of the second-order incremental sigma-delta ADC in the column front end of an intraoral dental X-ray
-imager.
+imager, and the second the imager's 2x2 high-dynamic-range pixel group with a 4x4 patch of groups on their column
+lines.
 
 ## Tools
 
@@ -30,9 +31,9 @@ Run these two commands from the project root:
     make
     make test
 
-`make` builds the gm/ID tables (`pausize table`), sizes the integrator (`pausize size integrator`), writes its
-schematic netlist (`pausize netlist integrator`) and tiles its layout (`pausize tile integrator`). Everything goes
-under `build/`:
+`make` builds the gm/ID tables (`pausize table`), and for the integrator and the pixel group it runs the sizing
+(`pausize size integrator`, `pausize size pixel`), writes the schematic netlists (`pausize netlist`) and tiles the
+layouts (`pausize tile`). `make pixel` builds the pixel group alone. Everything goes under `build/`:
 
 | Output | Contents |
 |---|---|
@@ -40,10 +41,14 @@ under `build/`:
 | `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, each biased device's predicted ID, gm, gds and VGS at each corner in phase 1 and in phase 2 with the bank on, and the GBW of phase 2 |
 | `build/integrator/integrator.spice` | schematic netlist |
 | `build/gds/integrator.gds` | layout |
+| `build/pixel/record.dict`, `record.txt` | design record of the pixel group: sizes of the capacitors, photodiode and devices, and at each corner the predicted sense and overflow node capacitances, ratio, conversion gains, full wells, follower levels and the column sink's headroom |
+| `build/pixel/pixel_quad.spice`, `pixel_patch.spice` | schematic netlists of the group and the patch |
+| `build/gds/pixel_quad.gds`, `pixel_patch.gds` | layouts |
 
-`make test` runs the project tests (`tclsh tests/all.tcl`) and then `signoff run signoff/integrator.toml` whole.
-After a sign-off, `make datasheet` writes its figure tables into the datasheet, `doc/integrator.md`, and `make
-picture` renders the layout picture that the datasheet shows.
+`make test` runs the project tests (`tclsh tests/all.tcl`) and then `signoff run` whole on
+`signoff/integrator.toml` and on `signoff/pixel.toml`. After the sign-offs, `make datasheet` writes their figure
+tables into the datasheets, `doc/integrator.md` and `doc/pixel.md`, and `make picture` renders the layout pictures
+that they show.
 The locked limits are in `signoff/integrator.limits.toml`, `signoff/pixel.limits.toml` and
 `signoff/modulator.limits.toml`, which are copies of the project's locked specification and must not be edited.
 `signoff/pending` lists every row that is not met yet, with its reason.
@@ -63,8 +68,9 @@ VDSAT and VTH on this grid:
 | VSB | 0 to 2.0 V in 250 mV steps |
 
 ngspice runs the sweeps with the kit's settings (`ngbehavior=hsa`), in a `.spiceinit` that `pausize table` writes
-into each corner's folder, because the sign-off simulates in that mode too. The thick-oxide devices give the same
-figures in either mode, but the native follower of the pixel (`nv06`) has a threshold about 0.1 V higher in it.
+into each corner's folder, because the sign-off simulates in that mode too. The modes agree for the thick-oxide
+devices at tt and move their ID by about 1 % at ss/-20 C, and the native follower of the pixel (`nv06`) has a
+threshold about 0.1 V higher in the HSPICE mode.
 
 ID is the current into the drain terminal, so at high VDS and temperature it includes a few percent of
 impact-ionisation current. A p finger's voltages and currents are stored as positive magnitudes. A lookup
@@ -101,6 +107,7 @@ NAME` finds a block by its folder, so adding a block touches no other block.
 |---|---|
 | `lib/` | shared code |
 | `blocks/integrator/` | sizing, floorplan, benches and loop model of the first integrator |
+| `blocks/pixel/` | sizing, leaf cell, floorplan, testbench drive, benches and fill factor of the pixel group and patch |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | project tests, with their own inputs in `tests/cases/` |
 | `bench/` | benchmarks of pausize itself (`make bench`) |
@@ -154,6 +161,17 @@ bench does.
 
 The port `phi2b` of the first release, which switched the tail boost, is gone.
 
+## Pixel group
+
+`pixel_quad` is a 2x2 group of high-dynamic-range pixels at an 18.5 um pitch. Each pixel has a 5 um photodiode on
+its sense node with C0 (15 fF) and a native source follower, an LO switch to its overflow node with C1 (350 fF), a
+BIN switch to the junction that the four pixels share, and SEL to its column line. One RST transistor joins the
+shared junction to `vrst`. With LO low a pixel reads in high gain, with LO high in low gain, about ten times lower,
+and with every LO and BIN high the group reads the charge of all four pixels through one follower. `pixel_patch`
+places 4x4 groups on 8 column lines with a bias sink at the foot of each, a first sizing of 2.5 uA mirrored from its
+`ibias` port. The leaf cell is drawn by `blocks/pixel/leaf.tcl` and the patch by `blocks/pixel/tile.tcl`.
+`doc/pixel.md` gives the ports, the operating modes, the design record's predictions and the figures.
+
 ## Layout
 
 Each transistor is a whole number of unit fingers (`lib/devices.tcl`), drawn in Magic by `lib/leaf.tcl`, so the
@@ -182,6 +200,14 @@ The benches are run by the sign-off on the extracted netlist.
 | `trust` (`blocks/integrator/trust.tcl`) | `gm_err_pct` and `id_err_pct`, the worst error of a biased device's summed fingers at the operating points of phase 1 and of phase 2 with the bank on, against the design record's prediction and against the table read at the measured voltages; `gbw_err_pct`, the predicted GBW with the wiring read back against the open-loop gain at 2 MHz times 2 MHz; and beside them `gbw_mhz`, `gbw_predicted_mhz`, `gbw_prelayout_mhz`, `ugf_mhz` and `pm_deg` |
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
+The pixel group's benches run on the extracted `pixel_quad` with an ideal bias current and the column's
+capacitance on each line:
+
+| Bench | Figures |
+|---|---|
+| `gain` (`blocks/pixel/gain.tcl`) | `ratio_err_pct`, the simulated ratio of the high-gain to the low-gain column step for the same charge, against the ratio of the capacitance summed on the sense and overflow nodes to that of the sense node, each from the extracted wiring and each device's own capacitance at its operating point; and beside it the capacitances, the same read from an AC current into the node, and the conversion gains |
+| `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over unequal patterns from 2 % to 100 % of the binned range, after a calibration with one pattern at 50 % |
+
 To run one bench while you design, use for example
 `signoff sim signoff/integrator.toml openloop --corner tt --samples 0`.
 
@@ -196,6 +222,9 @@ of the project, builds and runs against one check: the table builder sweeping wi
 lookup taking another corner's table (`spec:gm_match`), the sizing giving the tail a quarter of its fingers
 (`spec:settle_at_corners`), and the tiler cutting `pd` from the power-down inverter (`lvs` and
 `spec:i_off_at_corners`). `doc/trust.md` gives the figure expected of each and the figure that the run gave.
+`signoff/pixel.toml` lists four, from two patches of the pixel group's leaf: the group node cut from one BIN drain
+(`lvs` and `spec:binned_sum`) and every BIN gate on its row's LO line (`lvs` and `spec:gain_ratio`). `doc/pixel.md`
+gives their figures.
 
 ## Documents
 
@@ -208,4 +237,5 @@ lookup taking another corner's table (`spec:gm_match`), the sizing giving the ta
 | `doc/power.md` | power-down, the start-up branches and the wake-up figures |
 | `doc/noise.md` | the noise bench, the noise figures and the sizing for noise |
 | `doc/trust.md` | the trust bench, the predictions against the extracted layout, and the planted faults |
-| `doc/readout_rules.md` | rules for the pixel and column readout benches, which are not built yet |
+| `doc/pixel.md` | the pixel group's datasheet: ports, operation, design, benches, figures and planted faults |
+| `doc/readout_rules.md` | rules for the pixel and column readout benches |
