@@ -12,7 +12,7 @@ namespace eval ::binning::test {
         binning-[pid]-[clock milliseconds]]
     variable ports {vdd vss vrst rst sel0 sel1 lo0 lo1 bin0 bin1 col0 col1}
 
-    # Range of the run that wrote good_run.log, and a synthetic gain in V/e
+    # Range of the run that wrote good_run.txt, and a synthetic gain in V/e
     variable logged_range 9840472.719565409
     variable range 9.84e6
     variable gain 8.2e-8
@@ -88,7 +88,7 @@ proc logged {{log ""}} {
     variable cases
     variable logged_range
     if {$log eq ""} {
-        set log [readText [file join $cases good_run.log]]
+        set log [readText [file join $cases good_run.txt]]
     }
     set measured [::pausize::pixel::binning::samples $log [patterns]]
     figures [::pausize::pixel::binning::steps $measured [patterns] $logged_range]
@@ -97,10 +97,10 @@ proc logged {{log ""}} {
 # Change one value of the logged run
 proc edited {name value} {
     variable cases
-    set log [readText [file join $cases good_run.log]]
+    set log [readText [file join $cases good_run.txt]]
     set count [regsub -line "^($name\\s*=\\s*)\\S+" $log "\\1$value" log]
     if {$count != 1} {
-        error "good_run.log holds $name $count times"
+        error "good_run.txt holds $name $count times"
     }
     return $log
 }
@@ -284,7 +284,7 @@ test binning-5.1 {the logged run at tt gives its figures} -body {
 } -result {0.6105 -0.6105 0.08180 0.4028}
 
 test binning-5.2 {a log without the signal sample of the full pattern fails} -body {
-    logged [regsub -line {^signal_full\s*=.*$} [readText [file join $cases good_run.log]] {}]
+    logged [regsub -line {^signal_full\s*=.*$} [readText [file join $cases good_run.txt]] {}]
 } -returnCodes error -result {0 lines of signal_full in the log, expected 1}
 
 test binning-5.3 {a garbled reset sample fails} -body {
@@ -296,7 +296,7 @@ test binning-5.4 {a nan sense node fails} -body {
 } -returnCodes error -result {node11_half is not a number: 'nan'}
 
 test binning-5.5 {a log with every value printed twice fails} -body {
-    set log [readText [file join $cases good_run.log]]
+    set log [readText [file join $cases good_run.txt]]
     logged $log$log
 } -returnCodes error -result {2 lines of reset_half in the log, expected 1}
 

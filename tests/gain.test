@@ -101,7 +101,7 @@ proc header {folder} {
 }
 
 # Check that every input is there, since a check that cannot run fails
-foreach name {small.spice pixel_quad.spice tran_tt.log} {
+foreach name {small.spice pixel_quad.spice tran_tt.txt} {
     if {![file readable [file join $cases $name]]} {
         error "gain: no file at '[file join $cases $name]'"
     }
@@ -117,7 +117,7 @@ if {![info exists ::env(PDK_ROOT)] || ![file readable \
 file mkdir $root
 puts "gain: cases in $cases, scratch folder $root"
 set quad [::pausize::bench::cell [file join $cases pixel_quad.spice]]
-set log [readText [file join $cases tran_tt.log]]
+set log [readText [file join $cases tran_tt.txt]]
 
 # Hand sums of the small cell
 test gain-1.1 {the sense node alone sums its devices and weighted wiring} -body {
