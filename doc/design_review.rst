@@ -3,7 +3,8 @@ Design review
 
 This table holds every finding against the integrator plan and the pixel readout plan, from the first review of the
 architecture, the second review of the plan, the review of the loop change and the review of the start-up change, and
-the findings of the project's own work, with the fix and the test or sign-off run that covers it. The numbers follow the
+the findings of the project's own work on the integrator and the pixel group, with the fix and the test or sign-off
+run that covers it. The numbers follow the
 architecture's own review. A finding whose part is not built yet names the work that will add its coverage, and its row
 stays on ``signoff/pending`` until then.
 
@@ -198,8 +199,13 @@ Findings of the second review
    * - 20
      - A binned-sum bench whose patterns all share one total charge passes a clipped or nonlinear readout.
      - serious
-     - The ``binning`` bench tests unequal patterns at several totals against a calibration at one total.
-     - Not built yet. Pending as ``pixel:spec:binned_sum``.
+     - The ``binning`` bench calibrates with one unequal pattern at 50 % of the binned range and reads five
+       unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 %. It refuses a pattern within 10 % of the calibration's
+       total and a set that does not reach below 5 % and above 95 % of the range.
+     - Row ``binned_sum`` at every corner in the pixel sign-off of the clean-clone CI run of commit 2d6f490
+       (worst 0.82 % at ff/85 C). ``tests/binning.test``: a follower that stops at 80 % of the range reads 20 %
+       off, a pattern 2.01 % off fails and 1.99 % passes, with the worst first or last and of either sign, and a
+       calibration at the same total as the patterns is refused. Planted fault ``bin_open_sum``.
    * - 21
      - The column bias row reports the value that the sizing chose, not the current that flows.
      - serious
@@ -730,6 +736,114 @@ on the extracted layout, in a copy of the project for the faults.
      - Wiring from ``vout`` to the summing node or to ``ct`` is read as wiring across Ci. The GBW predicted at tt
        rose from 66.7 MHz to 67.3 MHz.
      - ``tests/size.test`` (``size-wiring-1``, a case with wiring from ``ct`` to ``vout``).
+
+Findings of the pixel work
+--------------------------
+
+These were found while the pixel group, its patch and the ``gain`` and ``binning`` benches were built. Each was
+judged with ``signoff sim signoff/pixel.toml`` on the extracted group, or with a small ngspice deck where the row
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The table sweeps ran in ngspice's own mode, while the sign-off runs in the kit's HSPICE mode
+       (``ngbehavior=hsa``). The thick-oxide devices give the same currents in both modes at tt, within 1 ppm at
+       one operating point of ``n1``, ``n05`` and ``p1``, and ``n1`` carries 1 % more in the HSPICE mode at
+       ss/-20 C. The native follower's threshold is 0.098 V higher in the HSPICE mode at tt. The design record put the column at reset at 1.410 V at tt, where the extracted group gives
+       1.313 V.
+     - serious
+     - ``pausize table`` writes the kit's ``.spiceinit`` into each corner's folder, and the table test runs its
+       ngspice operating points with it. The record now gives 1.324 V, 11 mV above the extracted group, which is
+       SEL's drop that the record leaves out.
+     - ``tests/table.test`` (``table-9.2``, every compact table against ngspice in the HSPICE mode and every text
+       table against ngspice in its own mode, and the ``nv06`` table within the first units' worst errors, at the
+       five fixed points of every corner; ``table-9.5``, each form judged against its own mode's reference). The integrator's netlist and layout built from the new tables are
+       unchanged (a ``diff`` of the netlist and a KLayout ``LayoutDiff`` of the GDS).
+   * - P2
+     - At the bottom of the range the native follower carries the 2.5 uA bias below VGS = 0, where the tables end,
+       and the record could not place the column there.
+     - minor
+     - The record takes the column at the sense node's own level there, which errs low for the sink's headroom,
+       and marks the level as a bound.
+     - ``tests/pixel.test`` (``pixel-3.2``, a bound at ff/85 C and none at the reset level).
+   * - P3
+     - The kit's transistors report their operating-point capacitances (``@m[cgg]`` and the rest) without the
+       overlap and fringe parts: 0.88 fF against 1.41 fF from an AC run for an on switch of 0.84 um by 0.5 um. A
+       sense node summed from them would miss about 1 fF for each device on it.
+     - serious
+     - The ``gain`` bench reads each device on the node by an AC run of that device alone, each terminal driven at
+       its operating-point voltage with the AC amplitude of its net's gain from the node.
+     - ``tests/gain.test`` (``gain-7.1``, the sum within 0.1 % of an AC current into the node on the extracted group
+       at tt; ``gain-5.1.1``, the sense node's step against a hand sum of its capacitance, 43.35 fF against
+       43.0 fF). ``tests/binning.test`` (``binning-5.1.1``, the calibration's step against a hand sum of the group,
+       1,685 fF against 1,681 fF). The bench prints both at every corner (``csn_ac_ff``, ``ctotal_ac_ff``).
+   * - P4
+     - The photodiode's junction, 21.4 fF at 1.5 V for 25 um2, is half of the sense node. A photodiode that fills the
+       space beside C1 would take the ratio towards 4 and halve the high-gain conversion gain.
+     - moderate
+     - The photodiode is 5 um square, which keeps the ratio near 10 with C0 at 15 fF. Its uncovered area is 7.27 %
+       of the pixel, read from the layout.
+     - ``tests/pixel.test`` (``pixel-1.1``, the record's junction capacitance against an AC run of the kit's diode,
+       21.358 fF both; ``pixel-5.1``, the fill factor read from the GDS against a hand sum of the drawn shapes).
+   * - P5
+     - The floating sense node leaks about 0.58 mV/us at ff/85 C, which reads as about 2.4 % of the high-gain step
+       over the bench's sample window.
+     - moderate
+     - The ``gain`` transient runs a dark copy of the group with the same controls, and each step is read against
+       it. The ``binning`` bench does not subtract leakage, because that would also hide a real offset: at ff/85 C
+       about 0.56 points of its 0.82 % are leakage over the 1.7 us between the samples.
+     - Rows ``gain_ratio`` and ``binned_sum`` in the run named at finding 20.
+   * - P6
+     - The first ``gain`` and ``binning`` benches refused to run when the closed switches joined more than the summed
+       nodes, when the AC read missed the sum, or when the four sense nodes had not shared their charge. Each of
+       these is what a planted fault does, so the faulted runs crashed, which the sign-off counts as no catch.
+     - moderate
+     - Those cases print a warning and the run goes on, so the row's figure shows the fault. A set that the closed
+       switches do not join, a column below the sink's VDSAT and any missing or garbled value still fail the run.
+     - Faults ``bin_on_lo_ratio`` (ratio 103.6 % to 104.6 % off) and ``bin_open_sum`` (74.8 % to 74.9 %) in the
+       clean-clone CI run of commit 2d6f490; ``tests/gain.test`` (``gain-6.3``, ``gain-8.2``) and
+       ``tests/binning.test`` (``binning-6.1``, ``binning-6.2``).
+   * - P7
+     - The testbench drive named both the reset level's source and the ``rst`` line's source ``Vrst``, and ngspice
+       stopped with "device already exists".
+     - minor
+     - The reset level's source is ``Vreset``.
+     - ``tests/pixel.test`` (``pixel-6.6``, every source of the supplies, lines and loads named once).
+   * - P8
+     - The first sizing allowed 2 fF of wiring on the sense node and 3 fF on the overflow node. The extraction found
+       5.4 fF and 20.2 fF, most of the latter from C1's top plate to the ground plane around its edge.
+     - minor
+     - The allowances are 5 fF and 20 fF. The record's ratio at tt is 9.82, against 9.60 from the extracted group.
+     - ``gain`` bench at tt (``csn_ff`` 43.3 fF, ``con_ff`` 372.5 fF) against ``build/pixel/record.txt``.
+   * - P9
+     - Magic removes a via when the met3 under it is erased. Cutting the holes of the ground plane after the via
+       stacks were drawn left the capacitors' top plates unconnected.
+     - minor
+     - Each pixel cuts its holes in the plane before it draws its stacks.
+     - ``lvs`` of ``pixel_quad`` and ``pixel_patch``.
+   * - P10
+     - With the native follower added as a unit finger, the planted fault ``table_wl_swap`` swept it at W = 0.6 um
+       and L = 1 um, where the native model has no bin. ngspice stopped, the fault's build failed, and the sign-off
+       counted it as no catch (the clean-clone CI run of commit 2d6f490).
+     - serious
+     - The patch swaps W and L of every unit but ``nv06``. The integrator, whose row ``gm_match`` the fault must fail,
+       has no native device.
+     - Fault ``table_wl_swap`` in the integrator's sign-off.
+   * - P11
+     - The ``gain`` row compares the simulated ratio with a sum over the same extracted netlist and operating points.
+       A device model that is wrong in the same way in both would not show.
+     - minor
+     - None within the row. The row checks that the readout is linear and that no other node joins the low-gain
+       node; the model itself is the kit's.
+     - Not covered.
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

@@ -283,6 +283,24 @@ test binning-5.1 {the logged run at tt gives its figures} -body {
         [format %.5f [expr {1e6 * [dict get $result gain]}]] [rounded [dict get $result patterns dark] error]
 } -result {0.6105 -0.6105 0.08180 0.4028}
 
+test binning-5.1.1 {the calibration's step at the sense node is its charge over a hand sum of the group} -body {
+    # Each pixel: C1 2 (17 + 0.15)(10.1 + 0.15) = 351.6 fF, C0 15.1 fF, the
+    # photodiode 21.4 fF, its wiring 5.4 fF and 20.2 fF, about 3 fF of device
+    # junctions and overlaps. The group node: 13.0 fF of wiring and 1.5 fF of
+    # the five junctions on it.
+    variable cases
+    variable logged_range
+    set log [readText [file join $cases good_run.txt]]
+    set values [::pausize::bench::measures $log {node_reset_half node00_half}]
+    set step [expr {[dict get $values node_reset_half] - [dict get $values node00_half]}]
+    set charge [expr {0.5 * $logged_range * 1.602176634e-19}]
+    set hand [expr {(4 * (351.6 + 15.1 + 21.4 + 5.4 + 20.2 + 3.0) + 13.0 + 1.5) * 1e-15}]
+    set read [expr {$charge / $step}]
+    puts [format "binning.test: group %.1f fF from the calibration, %.1f fF by hand" [expr {1e15 * $read}] \
+        [expr {1e15 * $hand}]]
+    expr {abs($read / $hand - 1.0) < 0.03}
+} -result 1
+
 test binning-5.2 {a log without the signal sample of the full pattern fails} -body {
     logged [regsub -line {^signal_full\s*=.*$} [readText [file join $cases good_run.txt]] {}]
 } -returnCodes error -result {0 lines of signal_full in the log, expected 1}

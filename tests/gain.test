@@ -203,6 +203,18 @@ test gain-5.1 {the transient log of tt gives both steps} -body {
     lmap {case kind} {hg col hg node lg col lg node} {format %.4f [expr {1e3 * [dict get $steps $case $kind]}]}
 } -result {19.8403 23.0660 2.0668 2.4051}
 
+test gain-5.1.1 {the HG step at the sense node is the charge over a hand sum of Csn} -body {
+    # C0 2 (2.6 + 0.15)^2 = 15.125 fF, the photodiode 21.36 fF at 1.5 V, the
+    # extracted wiring of sn00 5.41 fF, and about 1.1 fF of LO's source
+    # junction and overlap and of the follower's overlap and bootstrapped gate
+    set steps [::pausize::pixel::gain::steps \
+        [::pausize::bench::measures $log [::pausize::pixel::gain::transient_names $quad]]]
+    set hand [expr {(15.125 + 21.36 + 5.41 + 1.1) * 1e-15}]
+    set read [expr {1e-15 / [dict get $steps hg node]}]
+    puts [format "gain.test: Csn %.2f fF from the HG step, %.2f fF by hand" [expr {1e15 * $read}] [expr {1e15 * $hand}]]
+    expr {abs($read / $hand - 1.0) < 0.03}
+} -result 1
+
 test gain-5.2 {a log without the LG sample after the injection fails} -body {
     regsub -line {^lg_col_after .*$} $log {} cut
     ::pausize::bench::measures $cut [::pausize::pixel::gain::transient_names $quad]

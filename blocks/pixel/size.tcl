@@ -180,8 +180,8 @@ proc ::pausize::pixel::follower {corner unit current level} {
 #
 # Only the sink discharges the line, so the first sizing gives the slew of
 # a full 1 V step a share of the settling limit, with the line's capacitance
-# taken as an allowance per row. The column issue sizes it from the
-# extracted line.
+# taken as an allowance per row. It is a first sizing, until the line's
+# capacitance is read from the extracted patch.
 proc ::pausize::pixel::column {} {
     variable targets
     dict with targets {}

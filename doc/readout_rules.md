@@ -1,8 +1,8 @@
 # Pixel and column readout: rules for the benches
 
-The pixel group, the column line and the gain select comparator are not built yet. The rules below come from the
-second review of the plan and bind the benches and the sizing when those blocks are built. Each case stays on
-`signoff/pending` under `pixel:*` until its bench covers it.
+The rules below come from the second review of the plan and bind the pixel and column benches and the sizing. The
+`binning` bench of the pixel group follows its rule. The column line's bench and the gain select comparator are not
+built yet, and their rows stay on `signoff/pending` until their benches cover them.
 
 ## Gain select polarity
 
@@ -26,8 +26,9 @@ slower of the two. `pausize size column` sizes the bias current from the falling
 ## Binned sum over several totals
 
 A calibration at one total charge hides a clipped or nonlinear readout if every test pattern has that same total.
-The `binning` bench calibrates the binned conversion gain at one total and then injects unequal patterns at several
-other totals, from near dark to the full binned range. `binning.sum_err_pct` is the worst error over all of them.
+The `binning` bench calibrates the binned conversion gain with one unequal pattern at 50 % of the binned range and
+then injects unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 %. `binning.sum_err_pct` is the worst error over all
+of them. The bench refuses a pattern within 10 % of the calibration's total.
 
 ## Measured column bias current
 

@@ -122,7 +122,9 @@ The table faults point at `gm_match`. With W and L swapped, the sizing cannot ru
 to 16 fingers is fast enough, and the OTA's solution puts the PMOS cascode's source above `vdd`), so the fault
 rebuilds only the tables, and the bench's reading of the table at the measured voltages catches it. The table
 step's own check does not see the swap, because a table's header records the unit's W and L from
-`lib/devices.tcl` and not from the deck that was simulated.
+`lib/devices.tcl` and not from the deck that was simulated. The patch leaves the pixel's native follower `nv06` at its
+own size, because the native model has no bin at the swapped length of 1 um and ngspice would stop the sweep, which
+the sign-off counts as no catch. The integrator has no native device.
 
 The power-down fault cuts the inverter's input from `pd` but leaves the NMOS clamps on `pd`. The inverter's input
 sits near 0 V on ngspice's shunt of 1e12 Ohm, so `pd_n` stays high: the PMOS clamps are off and the `ibias` switch

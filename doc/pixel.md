@@ -1,0 +1,181 @@
+# Pixel group
+
+The pixel group is a 2x2 group of high-dynamic-range pixels at a pitch of 18.5 um, drawn with the 3.3 V devices of
+SKY130. Each pixel has a photodiode on a sense node that carries the small capacitor C0 and the gate of a native
+source follower. A lateral-overflow switch (LO) joins the sense node to an overflow node that carries the large
+capacitor C1, and a BIN switch joins the overflow node to a junction that the four pixels share. One reset
+transistor (RST), shared by the group, connects that junction to `vrst`, and SEL connects each follower to its
+column line. The group has 17 transistors. `pixel_patch` places 4x4 groups, 8 rows by 8 columns of pixels, on one
+column line per pixel column, with a bias sink at the foot of each line.
+
+![Layout of the pixel group](pixel_quad_layout.png)
+
+The picture is rendered from `build/gds/pixel_quad.gds` by `doc/layout_picture.py` (`make picture`). Each pixel
+has its photodiode in its lower left corner (green) and its transistors in two strips of diffusion to the right of
+it, LO and BIN in one, the follower and SEL in the other. C0 lies at the right end of that band and C1 over the
+upper half of the pixel, both on a ground plane of met3 that is also their bottom plate and that leaves the
+photodiode open. The row lines run on met1 under C1, the column line and the supply on met2. The group's reset
+transistor lies under C1 of the lower left pixel.
+
+The group meets both of its rows at every corner: the HG/LG ratio lies within 0.04 % of the ratio of the summed
+capacitances, and the binned readout within 0.82 % of the injected sum. The column rows and the gain select are not
+built yet and stay on `signoff/pending`. The figures below come from the pixel sign-off in the clean-clone CI run of
+commit 2d6f490 on 2 cores, which ended `SIGNOFF OPEN` with only the pending rows open and took 33 s.
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 3.3 V, 0 V | supply of the followers, and ground, the p-substrate and the capacitors' bottom plates |
+| `vrst` | input | 1.5 V | reset level of the sense and overflow nodes |
+| `rst` | input | 3.3 V logic | shared reset transistor of the group |
+| `lo0`, `lo1` | input | 3.3 V logic | LO switches of the lower and the upper row |
+| `bin0`, `bin1` | input | 3.3 V logic | BIN switches of the lower and the upper row |
+| `sel0`, `sel1` | input | 3.3 V logic | row selects |
+| `col0`, `col1` | output | 0.4 V to 1.4 V | column lines of the left and the right pixel |
+
+`pixel_patch` has the same supplies and `vrst`, the rows `rst0` to `rst3`, `lo0` to `lo7`, `bin0` to `bin7` and
+`sel0` to `sel7` from the bottom up, the columns `col0` to `col7` from the left, and `ibias`, the reference current
+of the column sinks, into a diode-connected finger at the foot of the patch.
+
+## Operation
+
+The sense node is the n side of the photodiode. Reset puts it at `vrst`, and collected charge pulls it down, so a
+larger signal gives a lower column voltage. Reset a pixel with `rst`, its row's BIN and LO high. When `rst` and BIN
+fall, the sense node and the overflow node hold the reset level.
+
+In full resolution, read the high-gain sample with LO low, so that the charge sits on the sense node alone, then raise
+LO and read the low-gain sample, where the sense node and the overflow node share it. Then reset and read the two
+reset levels. During integration LO may sit at an intermediate level so that charge beyond the high-gain range spills
+onto C1, and RST at an intermediate level so that the shared junction drains to `vrst`. These intermediate levels are
+not benched yet.
+
+In binning mode, hold both rows' LO and BIN high after the reset. The charge of the four pixels then shares the four
+sense nodes, the four overflow nodes and the shared junction, and you read it through any one follower of the group.
+
+| Mode | `rst` | BIN | LO | Node that holds the charge |
+|---|---|---|---|---|
+| reset | high | high | high | all at `vrst` |
+| high gain | low | low | low | sense node, Csn |
+| low gain | low | low | high | sense node and overflow node, Csn + Con |
+| binning | low | high, both rows | high, both rows | the whole group |
+
+## Design
+
+`pausize size pixel` sizes the group. C0 is a square of 2.6 um and C1 17 um by 10.1 um, the least on the drawing grid
+that reach 15 fF and 350 fF. The photodiode is 5 um square. Its junction capacitance, 21.4 fF at the 1.5 V reset level
+at tt, is half of the sense node, so a larger photodiode would lower both the high-gain conversion gain and the
+ratio. At 25 um2 the ratio is near 10. The photodiode's uncovered area is 7.27 % of the pixel, as
+`blocks/pixel/fill_factor.py` reads it from the layout (the diffusion under the diode marker, less what li1, any metal
+or the MiM plate covers, over a quarter of the group).
+
+The follower is a native device (`nfet_03v3_nvt`, W = 1 um, L = 0.6 um), whose table `nv06` the sizing reads. Its
+output sits about 0.18 V below the sense node at the column's 2.5 uA, with a gain of 0.87. At the bottom of the range
+the native device carries the bias current below VGS = 0, where the tables end, and the design record takes the
+column at the sense node's own level there. The switches are thick-oxide devices of 0.84 um by 0.5 um, SEL 1 um by
+0.5 um.
+
+The design record predicts at each corner:
+
+| Figure | tt | ss/-20 C | ff/85 C |
+|---|---|---|---|
+| sense node Csn | 42.2 fF | 43.9 fF | 40.5 fF |
+| overflow node Con | 372 fF | 412 fF | 333 fF |
+| HG/LG ratio (Csn + Con)/Csn | 9.82 | 10.39 | 9.23 |
+| high-gain conversion gain at the column | 3.30 uV/e- | 3.18 uV/e- | 3.42 uV/e- |
+| low-gain conversion gain at the column | 0.336 uV/e- | 0.306 uV/e- | 0.370 uV/e- |
+| column at reset | 1.32 V | 1.26 V | 1.40 V |
+
+The full wells over the 1 V range of the sense node are 263 ke- in high gain, 2.59 Me- in low gain and 10.3 Me-
+binned, at tt. The record's wiring allowances (5 fF on the sense node, 20 fF on the overflow node) come from the
+extraction of the first layout, where most of the overflow node's wiring is C1's top plate against the ground plane
+around its edge. The extracted group at tt has Csn 43.3 fF, Con 372.5 fF and a ratio of 9.60.
+
+The column's bias sink is a first sizing: one finger of the `n2` unit at 2.5 uA, enough to slew a falling 1 V step
+on an allowance of 2 fF a row for the 1,204 rows of a column in half of the 2 us row time. It will be sized again from
+the extracted line, with the row settling and column bias rows that are still pending.
+
+## Benches
+
+| Bench | Figures |
+|---|---|
+| `gain` (`blocks/pixel/gain.tcl`) | `ratio_err_pct`, the simulated ratio of the high-gain to the low-gain step at the column for the same 1 fC into pixel 00's sense node, against (Csn + Con)/Csn. Csn is summed on the sense node with LO low and Csn + Con on the sense and overflow nodes with LO high, each at the operating point just before its injection, from the extracted wiring capacitors, weighted by 1 - w where w is the other end's gain from the node, and each device's own charge at its operating point from an AC run of that device alone. `csn_ac_ff` and `ctotal_ac_ff` read the same capacitances from an AC current into the node, as a check of the sum. |
+| `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over five unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 % of the binned range, after a calibration with one pattern at 50 %. The range is the design record's binned full well at tt, the same charges at every corner. |
+
+Both benches run on the extracted `pixel_quad` with an ideal bias current and the column's capacitance on each line,
+as the design record gives them. The `gain` transient carries a second, dark copy of the group, and each step is read
+against it, so that the leakage of the floating nodes (0.58 mV/us on a sense node at ff/85 C) drops out. The `binning`
+bench does not subtract leakage: at ff/85 C about 0.56 points of its 0.82 % come from the junction leakage of the
+joined node over the 1.7 us between the samples.
+
+To run a bench while you design, use for example `signoff sim signoff/pixel.toml gain --corner tt --samples 0`.
+
+## Figures
+
+Every figure below comes from the extracted layout. The corners are tt at 27 C, ss at -20 C with high resistance and
+capacitance, and ff at 85 C with low resistance and capacitance. Neither row of the group has mismatch samples. The
+wall time of a run is that of the sign-off's run folder, on 2 cores with two runs at a time.
+
+<!-- figures generated by doc/datasheet.tcl -->
+Generated by doc/datasheet.tcl from build/signoff/pixel/spec with the limits of signoff/pixel.limits.toml, signoff/pixel.toml.
+
+### binning
+
+| Figure | Limit | tt | ss/-20 C | ff/85 C |
+|---|---|---|---|---|
+| cg_binned_uv |  | 0.08178 | 0.07311 | 0.09205 |
+| node_spread_mv |  | 0.000 | 0.000 | 0.000 |
+| column_drift_mv |  | 0.005000 | 0.004000 | 0.01900 |
+| range_ke |  | 1.034e+04 | 1.034e+04 | 1.034e+04 |
+| total_dark_ke |  | 206.8 | 206.8 | 206.8 |
+| err_dark_pct |  | 0.4120 | 0.4001 | 0.8158 |
+| total_tenth_ke |  | 1034 | 1034 | 1034 |
+| err_tenth_pct |  | 0.2252 | 0.2334 | 0.2747 |
+| total_quarter_ke |  | 2585 | 2585 | 2585 |
+| err_quarter_pct |  | 0.1705 | 0.1701 | 0.1847 |
+| total_three_quarters_ke |  | 7755 | 7755 | 7755 |
+| err_three_quarters_pct |  | -0.2817 | -0.2589 | -0.3136 |
+| total_full_ke |  | 1.034e+04 | 1.034e+04 | 1.034e+04 |
+| err_full_pct |  | -0.6737 | -0.6057 | -0.7681 |
+| sum_err_signed_pct |  | -0.6737 | -0.6057 | 0.8158 |
+| sum_err_pct | <= 2 % | 0.6737 | 0.6057 | 0.8158 |
+
+### gain
+
+| Figure | Limit | tt | ss/-20 C | ff/85 C |
+|---|---|---|---|---|
+| ratio_err_pct | <= 5 % | 0.02650 | 0.03970 | 0.01010 |
+| ratio_sim |  | 9.599 | 9.536 | 9.785 |
+| ratio_est |  | 9.602 | 9.540 | 9.786 |
+| ratio_node |  | 9.591 | 9.530 | 9.771 |
+| csn_ff |  | 43.30 | 49.04 | 37.46 |
+| con_ff |  | 372.5 | 418.8 | 329.1 |
+| ctotal_ff |  | 415.8 | 467.8 | 366.6 |
+| csn_ac_ff |  | 43.30 | 49.04 | 37.47 |
+| ctotal_ac_ff |  | 415.8 | 467.8 | 366.6 |
+| cg_hg_uv_e |  | 3.179 | 2.821 | 3.650 |
+| cg_lg_uv_e |  | 0.3311 | 0.2958 | 0.3730 |
+
+### Wall time
+
+| Bench | Runs | Least s | Median s | Greatest s |
+|---|---|---|---|---|
+| binning | 3 | 2.2 | 2.4 | 2.6 |
+| gain | 3 | 7.2 | 7.2 | 8.2 |
+<!-- end of generated figures -->
+
+## Planted faults
+
+`signoff/pixel.toml` lists four faults, two patches under `tests/faults/` that the sign-off applies to a copy of the
+project, builds with `make pixel` and runs against one check each.
+
+| Fault | Patch | Must fail | Expected | Figure from the run |
+|---|---|---|---|---|
+| `bin_open_lvs` | the group node's met2 stops below pixel 11's BIN drain | `lvs` | `fj` without one drain in every group | 264 nets in the layout against 248 |
+| `bin_open_sum` | the same | `spec:binned_sum` | 75 % | 74.8 % to 74.9 % |
+| `bin_on_lo_lvs` | every BIN gate on its row's LO line | `lvs` | `bin0` to `bin7` without gates | each `lo` port with 8 more gates |
+| `bin_on_lo_ratio` | the same | `spec:gain_ratio` | the low-gain node about twice Csn + Con | 103.6 % to 104.6 % |
+
+The figures are those of the CI run named above. Under `bin_open_sum` the calibration, which puts 40 % of its
+charge on pixel 11, reads only 0.6 of its total, and the pattern that puts 85 % on pixel 11 then reads 0.15/0.6 of
+its total, 75 % low.
