@@ -765,7 +765,10 @@ says so.
        SEL's drop that the record leaves out.
      - ``tests/table.test`` (``table-9.2``, every compact table against ngspice in the HSPICE mode and every text
        table against ngspice in its own mode, and the ``nv06`` table within the first units' worst errors, at the
-       five fixed points of every corner; ``table-9.5``, each form judged against its own mode's reference). The integrator's netlist and layout built from the new tables are
+       five fixed points of every corner; ``table-9.5``, each form judged against its own mode's reference).
+       The integrator's ``trust`` rows from the new tables, in the clean-clone CI run of commit e24b177: gm 2.07 %,
+       2.24 % and 1.31 % and ID 2.19 %, 2.45 % and 1.43 % at tt, ss/-20 C and ff/85 C, against 2.07 %, 1.44 % and
+       1.46 % and 2.19 %, 1.56 % and 1.75 % from the tables of ngspice's own mode (CI run of commit 2fd4e52). The integrator's netlist and layout built from the new tables are
        unchanged (a ``diff`` of the netlist and a KLayout ``LayoutDiff`` of the GDS).
    * - P2
      - At the bottom of the range the native follower carries the 2.5 uA bias below VGS = 0, where the tables end,
