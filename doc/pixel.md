@@ -75,7 +75,7 @@ the native device carries the bias current below VGS = 0, where the tables end, 
 column at the sense node's own level there. The switches are thick-oxide devices of 0.84 um by 0.5 um, SEL 1 um by
 0.5 um.
 
-The design record predicts at each corner:
+The design record that `pausize size pixel` writes (the build of commit e24b177) predicts at each corner:
 
 | Figure | tt | ss/-20 C | ff/85 C |
 |---|---|---|---|
