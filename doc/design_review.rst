@@ -797,7 +797,8 @@ says so.
      - ``tests/pixel.test`` (``pixel-1.1``, the record's junction capacitance against an AC run of the kit's diode,
        21.358 fF both; ``pixel-5.1``, the fill factor read from the GDS against a hand sum of the drawn shapes).
    * - P5
-     - The floating sense node leaks about 0.58 mV/us at ff/85 C, which reads as about 2.4 % of the high-gain step
+     - The floating sense node leaks about 0.58 mV/us at ff/85 C (a probe of the ``gain`` bench without its dark
+       copy, on the extracted group), which reads as about 2.4 % of the high-gain step
        over the bench's sample window.
      - moderate
      - The ``gain`` transient runs a dark copy of the group with the same controls, and each step is read against

@@ -32,7 +32,8 @@ namespace eval ::pausize::table {
 
     # ngspice settings of the kit, which the sign-off runs in too. In the
     # HSPICE mode the native device's threshold is about 0.1 V higher than
-    # in ngspice's own, while the thick-oxide devices do not move.
+    # in ngspice's own, and a thick-oxide device's ID moves by about 1 % at
+    # ss and -20 C.
     variable spiceinit {{set ngbehavior=hsa} {set ng_nomodcheck}}
 }
 

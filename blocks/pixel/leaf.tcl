@@ -36,21 +36,23 @@ proc ::pixel::check_sizes {sizes} {
     }
 }
 
-# Paint one rectangle of the pixel being drawn
-proc ::pixel::rect {layer x1 y1 x2 y2} {
+# Set the box to a rectangle of the pixel being drawn
+proc ::pixel::frame {x1 y1 x2 y2} {
     variable dx
     variable dy
     box [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]] \
         [format %.3fum [expr {$x2 + $dx}]] [format %.3fum [expr {$y2 + $dy}]]
+}
+
+# Paint one rectangle of the pixel being drawn
+proc ::pixel::rect {layer x1 y1 x2 y2} {
+    frame $x1 $y1 $x2 $y2
     paint $layer
 }
 
 # Erase one layer in a rectangle of the pixel being drawn
 proc ::pixel::erase_rect {layer x1 y1 x2 y2} {
-    variable dx
-    variable dy
-    box [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]] \
-        [format %.3fum [expr {$x2 + $dx}]] [format %.3fum [expr {$y2 + $dy}]]
+    frame $x1 $y1 $x2 $y2
     erase $layer
 }
 

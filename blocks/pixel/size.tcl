@@ -248,6 +248,7 @@ proc ::pausize::pixel::size {} {
     variable targets
     set record [choose]
     dict set record column [column]
+    dict set record groups $::pausize::pixel::groups
     dict set record patch_ports [patch_ports]
     set pitch [dict get $targets pitch_um]
     set side [dict get $record sizes pd_side]

@@ -4,8 +4,6 @@ source [file join $root blocks pixel leaf.tcl]
 
 namespace eval ::pausize::pixel {
     namespace path [linsert [namespace path] end ::pausize::tile]
-    variable groups 4
-    variable quad_ports {vdd vss vrst rst sel0 sel1 lo0 lo1 bin0 bin1 col0 col1}
 
     # Foot of the column lines: the bottom of the sink fingers' diffusion,
     # the x of the reference finger and the strap of the reset supply
@@ -74,12 +72,12 @@ proc ::pausize::pixel::foot_finger {unit x drain_top gate_line diode} {
 # Draw the patch: groups in rows and columns, and the sinks at the line foot
 proc ::pausize::pixel::patch {record} {
     variable labelled {}
-    variable groups
     variable foot_y
     variable reference_x
     variable strap_x
     set pitch $::pixel::pitch
     set side [expr {2 * $pitch}]
+    set groups [dict get $record groups]
     set width [expr {$groups * $side}]
     set ports [dict get $record patch_ports]
     set unit [dict get $record column unit]
@@ -173,8 +171,7 @@ proc ::pausize::pixel::patch {record} {
 
 # Draw the group and the patch and write both layouts
 proc ::pausize::pixel::tile {record out_dir} {
-    variable quad_ports
-    set quad [::pixel::quad [dict get $record sizes] $quad_ports]
+    set quad [::pixel::quad [dict get $record sizes] [dict get $record ports]]
     set patch [patch $record]
 
     file mkdir $out_dir

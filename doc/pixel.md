@@ -66,7 +66,7 @@ sense nodes, the four overflow nodes and the shared junction, and you read it th
 that reach 15 fF and 350 fF. The photodiode is 5 um square. Its junction capacitance, 21.4 fF at the 1.5 V reset level
 at tt, is half of the sense node, so a larger photodiode would lower both the high-gain conversion gain and the
 ratio. At 25 um2 the ratio is near 10. The photodiode's uncovered area is 7.27 % of the pixel, as
-`blocks/pixel/fill_factor.py` reads it from the layout (the diffusion under the diode marker, less what li1, any metal
+`blocks/pixel/fill_factor.py` reads it from the layout of commit e24b177 (`tests/pixel.test` runs it) (the diffusion under the diode marker, less what li1, any metal
 or the MiM plate covers, over a quarter of the group).
 
 The follower is a native device (`nfet_03v3_nvt`, W = 1 um, L = 0.6 um), whose table `nv06` the sizing reads. Its
@@ -104,8 +104,9 @@ the extracted line, with the row settling and column bias rows that are still pe
 
 Both benches run on the extracted `pixel_quad` with an ideal bias current and the column's capacitance on each line,
 as the design record gives them. The `gain` transient carries a second, dark copy of the group, and each step is read
-against it, so that the leakage of the floating nodes (0.58 mV/us on a sense node at ff/85 C) drops out. The `binning`
-bench does not subtract leakage: at ff/85 C about 0.56 points of its 0.82 % come from the junction leakage of the
+against it, so that the leakage of the floating nodes drops out: a probe of the bench without the copy, on the
+extracted group at ff/85 C, found 0.58 mV/us on a sense node. The `binning` bench does not subtract leakage: by the
+node currents of its own run at ff/85 C, about 0.56 points of its 0.82 % come from the junction leakage of the
 joined node over the 1.7 us between the samples.
 
 To run a bench while you design, use for example `signoff sim signoff/pixel.toml gain --corner tt --samples 0`.
