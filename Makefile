@@ -1,4 +1,4 @@
-# pausize build of the integrator and the pixel group
+# pausize build of the integrator, the pixel group and the column readout
 
 PAUSIZE := tclsh bin/pausize
 SIGNOFF := signoff
@@ -12,11 +12,16 @@ SIZE_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl signoff/integrator
 PIXEL_SOURCES := lib/devices.tcl lib/corners.tcl lib/table.tcl lib/size.tcl lib/record.tcl lib/mim.tcl \
 	signoff/pixel.limits.toml bin/pausize blocks/pixel/size.tcl
 
+COLUMN_SOURCES := $(PIXEL_SOURCES) blocks/column/size.tcl
+
 .PHONY: all tables size netlist tile pixel test check signoff bench picture datasheet clean FORCE
 
 all: build/gds/integrator.gds build/integrator/integrator.spice pixel
 
-pixel: build/gds/pixel_patch.gds build/pixel/pixel_patch.spice
+pixel: build/gds/pixel_patch.gds build/pixel/pixel_patch.spice build/gds/gain_select.gds \
+	build/column/gain_select.spice
+
+# The patch's recipes write the strip's netlist and layout beside it
 
 tables: build/tables/done
 size: build/integrator/record.dict
@@ -47,7 +52,24 @@ build/gds/integrator.gds: build/integrator/record.dict lib/tile.tcl lib/record.t
 	$(PAUSIZE) tile integrator
 	$(call ELAPSED,tile)
 
-build/pixel/record.dict: build/tables/done $(PIXEL_SOURCES)
+# The column readout is sized first: the pixel group takes its bias current
+build/column/record.dict: build/tables/done $(COLUMN_SOURCES)
+	$(STAMP)
+	$(PAUSIZE) size column
+	$(call ELAPSED,size column)
+
+build/column/gain_select.spice: build/column/record.dict
+	$(STAMP)
+	$(PAUSIZE) netlist column
+	$(call ELAPSED,netlist column)
+
+build/gds/gain_select.gds: build/column/record.dict lib/tile.tcl lib/leaf.tcl lib/devices.tcl bin/pausize \
+		blocks/column/leaf.tcl blocks/column/tile.tcl
+	$(STAMP)
+	$(PAUSIZE) tile column
+	$(call ELAPSED,tile column)
+
+build/pixel/record.dict: build/tables/done $(PIXEL_SOURCES) build/column/record.dict
 	$(STAMP)
 	$(PAUSIZE) size pixel
 	$(call ELAPSED,size pixel)
@@ -57,8 +79,8 @@ build/pixel/pixel_patch.spice: build/pixel/record.dict
 	$(PAUSIZE) netlist pixel
 	$(call ELAPSED,netlist pixel)
 
-build/gds/pixel_patch.gds: build/pixel/record.dict lib/tile.tcl lib/leaf.tcl lib/devices.tcl bin/pausize \
-		blocks/pixel/leaf.tcl blocks/pixel/tile.tcl
+build/gds/pixel_patch.gds: build/pixel/record.dict build/column/record.dict lib/tile.tcl lib/leaf.tcl \
+		lib/devices.tcl bin/pausize blocks/pixel/leaf.tcl blocks/pixel/tile.tcl blocks/column/leaf.tcl
 	$(STAMP)
 	$(PAUSIZE) tile pixel
 	$(call ELAPSED,tile pixel)

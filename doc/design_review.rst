@@ -144,7 +144,9 @@ Findings of the first review
      - The gain select branch tested at exactly the 2 % trip limit, where comparator noise decides.
      - minor
      - The branch test uses the threshold plus and minus 3 % of the range.
-     - Not covered yet. The ``gainsel`` bench is later work (pending row ``pixel:*``).
+     - Rows ``gain_select_branch`` (30 samples) and ``gain_select_branch_at_corners`` in the pixel sign-off of
+       RUNREF: every comparator picked the right branch at both sides. ``tests/gainsel.test`` (a pick short of a
+       full logic level is not right).
    * - 15
      - One row of NMOS fingers would be about 90 um wide.
      - minor
@@ -188,14 +190,18 @@ Findings of the second review
      - serious
      - Threshold and range are collected signal below the reset level, and high gain is picked above the threshold
        voltage ("Pixel and column readout: rules for the benches").
-     - Not built yet. Pending as ``pixel:spec:gain_select_branch``.
+     - Rows ``gain_select_branch`` and ``gain_select_branch_at_corners`` in the pixel sign-off of RUNREF, with
+       charge injected into the extracted pixel. Planted fault ``cin_on_g2_branch``. ``tests/gainsel.test`` (a
+       low-gain pick below the threshold and both picks the wrong way round are not right).
    * - 19
      - A rising step alone passes row settling while the falling step, discharged by the bias sink only, slews for
        about 3 us.
      - serious
      - The ``column`` bench takes the slower of a rising and a falling 1 V step, and the sizing sizes the bias for
        the falling one.
-     - Not built yet. Pending as ``pixel:spec:row_settle``.
+     - Row ``row_settle`` in the pixel sign-off of RUNREF (ROWSETTLE). ``tests/column.test`` (steps 10 ns either
+       side of the limit, a slower rise or fall in either order, a line still moving fails) and
+       ``tests/column_size.test`` (the slower step sets the current).
    * - 20
      - A binned-sum bench whose patterns all share one total charge passes a clipped or nonlinear readout.
      - serious
@@ -210,7 +216,8 @@ Findings of the second review
      - The column bias row reports the value that the sizing chose, not the current that flows.
      - serious
      - ``column.i_bias_ua`` is the current measured through the extracted bias source at the highest line level.
-     - Not built yet. Pending as ``pixel:spec:column_bias``.
+     - Row ``column_bias`` in the pixel sign-off of RUNREF (COLUMNBIAS). Planted fault ``ref_single_bias``.
+       ``tests/column.test`` (against an operating point of the mirror alone, within 1 %).
 
 Findings of the loop change review
 ----------------------------------
@@ -251,8 +258,9 @@ Findings of the loop change review
      - serious
      - The comparator compares the high-gain sample with the same pixel's reset sample less the threshold, and both
        gain select rows are measured through the extracted pixel with injected charge at every corner.
-     - Not built yet. Pending under ``pixel:*`` (rows ``gain_select_trip``, ``gain_select_branch`` and their rows at
-       every corner).
+     - Rows ``gain_select_trip``, ``gain_select_branch`` and their rows at every corner in the pixel sign-off of
+       RUNREF (TRIPFIG). The corners move the line's reset level from CORNERSPREAD, and each comparator follows its
+       own pixel.
    * - 25
      - A clocked transient with a forced 0.05 ns step makes ``power`` and ``settle`` alone take about 52 minutes of
        2 cores.
@@ -848,6 +856,96 @@ says so.
      - None within the row. The row checks that the readout is linear and that no other node joins the low-gain
        node; the model itself is the kit's.
      - Not covered.
+
+Findings of the column readout work
+-----------------------------------
+
+These were found while the column's bias sinks, the gain select comparator and the ``column`` and ``gainsel``
+benches were built. Each was judged with ``signoff sim signoff/pixel.toml`` on the extracted patch, or with a small
+ngspice deck where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tables put the follower's gain about 1.5 % high over the threshold's share of the range (0.6847 V
+       against 0.6744 V of a DC run for the 0.8 V drop at tt). A threshold step taken from the tables put the trip
+       of the comparators 1.27 % of the range past the threshold, with schematic comparators on the first patch.
+     - serious
+     - ``pausize size column`` takes the threshold step from a DC run of the schematic follower, SEL and sink at
+       tt and keeps the tables' figure in the record beside it.
+     - Rows ``gain_select_trip`` and ``gain_select_trip_at_corners``. ``tests/column_size.test`` (the run's step
+       within 3 % of the tables', and a run without ngspice fails).
+   * - C2
+     - The 1 V fall of the settling row ends about 0.15 V below the bottom of the range in use. One ``n2`` finger
+       at 6.5 uA leaves 0.04 V to 0.14 V of VDS over VDSAT there.
+     - minor
+     - The sizing keeps 0.15 V of margin at the bottom of the range and 0.05 V at the end of the fall, which asks
+       for two fingers a line.
+     - ``tests/column_size.test`` (margins just past each limit, the worst corner first or last).
+   * - C3
+     - The photodiode leaks about 20 pA at 85 C, so a held sense node and its line drift by about 0.5 mV/us. Judged
+       against a fixed final level, no line at ff/85 C settled to 1 mV within its 4 us window.
+     - serious
+     - The ``column`` bench judges each line less its selected pixel's drift: the sense node, scaled by the line's
+       step over the sense nodes' step between the two rows.
+     - Row ``row_settle`` at ff/85 C. ``tests/column.test`` (a line drifting with its pixel passes with the time of a
+       still line; one drifting alone fails; sense nodes too close or missing fail).
+   * - C4
+     - Scaling every capacitor on the line by the rows beyond the patch also scaled the foot's: the comparator's input
+       capacitor, its bias and threshold lines. Its edge to the top plate alone is 4.6 fF.
+     - serious
+     - The foot's own nets are left out of the row's share. The capacitance to ground cannot be split and counts
+       whole, which errs high: it rose from 24.1 fF to 28.7 fF on ``col0`` when the comparator row was drawn,
+       about 0.6 fF of the 5.7 fF a row.
+     - ``tests/column.test`` (foot nets left out, rows' and ground counted, a garbled capacitor fails).
+   * - C5
+     - A bench that names inner nets by the schematic's names stops ngspice under a layout fault that renames them:
+       with ``cin_on_g2`` the injection went into a new, floating node and the operating point failed.
+     - serious
+     - ``gainsel`` finds each sense node through the line's SEL device and the follower behind it, as ``column``
+       does.
+     - Fault ``cin_on_g2_branch``.
+   * - C6
+     - With the sinks at 6.5 uA, the ``binning`` bench under the ``bin_open`` fault took the column below the sink's
+       VDSAT at ff/85 C and stopped without a figure, so the sign-off counted the fault as not caught.
+     - serious
+     - A pattern below the floor is named, and the run prints ``sum_err_pct`` as 100 % with the measured figure
+       beside it, so that the row fails with a figure.
+     - Fault ``bin_open_sum``. ``tests/binning.test`` (1 mV below and above the floor, a run with a pattern below
+       it).
+   * - C7
+     - The default charge tolerance of ngspice (10 fC) moved the reset level of the column by up to 2 mV from one
+       conversion to the next, 0.25 % of the range, and the trip by one bracket between steps of 10 ns and 40 ns.
+     - serious
+     - ``gainsel`` runs with ``chgtol=1e-17``. Steps of 5, 10, 20 and 100 ns then gave last brackets within one
+       bracket (0.094 % of the range) of each other at tt, on the strip.
+     - The step comparison recorded in ``blocks/column/gainsel.tcl``.
+   * - C8
+     - KLU stopped on a floating sense node of a group that was never reset ("timestep too small").
+     - minor
+     - Both column benches hold every group but the one under test at reset, and keep the default solver.
+     - Every ``column`` and ``gainsel`` run.
+   * - C9
+     - The ``gainsel`` bench on the whole patch took 27 s to 41 s a run on 2 cores, and its 33 runs put the pixel
+       sign-off at 13.7 minutes of 2 cores (a timed run of this work), past its 8-minute share. Most of the time goes
+       to the few hundred time points around each conversion's edges, each costing a solve of the whole patch.
+     - ``gainsel`` runs on ``pixel_strip``, one group wide and as tall as the patch, with the same rows and foot on
+       its two lines. At tt its comparators trip where the patch's do (-0.56 % on an inner line, -0.19 % on an edge
+       line, at four halvings), in 4 s instead of 21 s.
+     - CI wall time of the pixel sign-off (TIMEFIG).
+   * - C10
+     - An NMOS auto-zero switch at the comparator's input level of about 2.2 V has under 1 V of gate drive, near
+       its threshold with the body effect.
+     - minor
+     - The auto-zero switches are PMOS devices with an active-low ``azb``.
+     - Row ``gain_select_branch``.
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

@@ -326,17 +326,22 @@ test binning-5.6 {a signal sample above the reset sample fails} -body {
 test binning-6.1 {sense nodes 0.99 mV apart pass and 1.01 mV apart give a warning} -body {
     set near [sample nodes {1.0 1.00099 1.0 1.0}]
     set far [sample nodes {1.0 1.0 1.0 1.00101}]
-    list [::pausize::pixel::binning::check near $near 0.12] [::pausize::pixel::binning::check far $far 0.12]
+    list [::pausize::pixel::binning::check near $near] [::pausize::pixel::binning::check far $far]
 } -result {{} {{pattern far leaves the sense nodes 1.01 mV apart}}}
 
 test binning-6.2 {a column moving 0.099 mV passes and 0.101 mV gives a warning} -body {
-    list [::pausize::pixel::binning::check still [sample early 0.900099] 0.12] \
-        [::pausize::pixel::binning::check moving [sample early 0.900101] 0.12]
+    list [::pausize::pixel::binning::check still [sample early 0.900099]] \
+        [::pausize::pixel::binning::check moving [sample early 0.900101]]
 } -result {{} {{pattern moving: the column still moves -0.101 mV before the signal sample}}}
 
-test binning-6.3 {a column below the sink's VDSAT fails} -body {
-    ::pausize::pixel::binning::check low [sample early 0.119 signal 0.119] 0.12
-} -returnCodes error -result {pattern low takes the column to 0.1190 V, below the sink's VDSAT of 0.1200 V}
+test binning-6.3 {a column 1 mV below the sink's VDSAT is named and 1 mV above it is not} -body {
+    list [::pausize::pixel::binning::below_floor low [sample early 0.119 signal 0.119] 0.12] \
+        [::pausize::pixel::binning::below_floor high [sample early 0.121 signal 0.121] 0.12]
+} -result {{pattern low takes the column to 0.1190 V, below the sink's VDSAT of 0.1200 V} {}}
+
+test binning-6.4 {a run with a pattern below the floor prints 100 %, one without prints its error} -body {
+    list [::pausize::pixel::binning::judged 0.5 {full}] [::pausize::pixel::binning::judged 0.5 {}]
+} -result {100.0 0.5}
 
 # The deck
 test binning-7.1 {the deck names every device once and samples every value once} -body {

@@ -109,7 +109,15 @@ test pixel-4.3 {each group of the patch takes its own rows and columns} -body {
 test pixel-4.4 {the patch names every port once} -body {
     set ports [::pausize::pixel::patch_ports]
     list [llength $ports] [llength [lsort -unique $ports]]
-} -result {40 40}
+} -result {51 51}
+
+test pixel-4.4.1 {the strip is one group wide, with the patch's rows and two lines and their foot} -body {
+    set text [read_text [lindex $paths 2]]
+    set ports [dict get $record strip_ports]
+    list [regexp -all -line {^Xg\d_0 } $text] [regexp -all -line {^Xg\d_[1-9] } $text] \
+        [regexp -all -line {^Xsink\d col\d ibias vss vss } $text] [regexp -all -line {^Xgs\d col\d vthr azb cbias lg\d } $text] \
+        [regexp -line {^Xcref cbias cbias vss vss } $text] [llength $ports] [lrange $ports end-3 end]
+} -result {4 0 2 2 1 39 {col0 col1 lg0 lg1}}
 
 # Sizes against the drawn pixel
 source [file join $root blocks pixel leaf.tcl]

@@ -269,20 +269,36 @@ proc ::pausize::pixel::binning::figures {calibration patterns} {
     return $result
 }
 
-# Check that the follower and the ideal load stand for the readout
+# Check that the ideal load stands for the sink at a pattern's level
 #
 # The ideal load sinks its current at any column level, where the sized
-# sink needs its VDSAT, so a column below it fails the run. Four sense nodes
-# that have not shared their charge, or a column still moving at the signal
-# sample, are faults of the readout that the error of the binned charge
-# shows, so they only return a warning each.
-proc ::pausize::pixel::binning::check {name sample floor} {
-    variable spread_limit
-    variable drift_limit
+# sink needs its VDSAT. A column below it returns a message, and the run's
+# figure is then printed as 100 %, so that the row fails with a figure
+# rather than with a run that gives none.
+proc ::pausize::pixel::binning::below_floor {name sample floor} {
     if {[dict get $sample signal] < $floor} {
-        error [format "pattern %s takes the column to %.4f V, below the sink's VDSAT of %.4f V" \
+        return [format "pattern %s takes the column to %.4f V, below the sink's VDSAT of %.4f V" \
             $name [dict get $sample signal] $floor]
     }
+    return ""
+}
+
+# Take the figure of a run, 100 % where a pattern fell below the floor
+proc ::pausize::pixel::binning::judged {worst breaches} {
+    if {[llength $breaches] > 0} {
+        return 100.0
+    }
+    return $worst
+}
+
+# Check that the follower stands for the readout
+#
+# Four sense nodes that have not shared their charge, or a column still
+# moving at the signal sample, are faults of the readout that the error of
+# the binned charge shows, so they only return a warning each.
+proc ::pausize::pixel::binning::check {name sample} {
+    variable spread_limit
+    variable drift_limit
     set warnings {}
     set nodes [dict get $sample nodes]
     set spread [expr {[tcl::mathfunc::max {*}$nodes] - [tcl::mathfunc::min {*}$nodes]}]
@@ -364,9 +380,15 @@ proc ::pausize::pixel::binning::main {arguments} {
     set lowest Inf
     set spread 0.0
     set drift 0.0
+    set breaches {}
     foreach {name share weights stagger} $all {
         set sample [dict get $measured $name]
-        foreach warning [check $name $sample $floor] {
+        set breach [below_floor $name $sample $floor]
+        if {$breach ne ""} {
+            puts "binning: $breach"
+            lappend breaches $name
+        }
+        foreach warning [check $name $sample] {
             puts "binning: warning: $warning"
         }
         set nodes [dict get $sample nodes]
@@ -398,8 +420,12 @@ proc ::pausize::pixel::binning::main {arguments} {
         puts [format "total_%s_ke = %.2f" $name [expr {1e-3 * [dict get $pattern total]}]]
         puts [format "err_%s_pct = %.4f" $name [dict get $pattern error]]
     }
+    if {[llength $breaches] > 0} {
+        puts [format "binning: the ideal load does not stand for the sink in pattern %s, so sum_err_pct is\
+            printed as 100 %% in place of %.4f %%" [join $breaches {, }] [dict get $result worst]]
+    }
     puts [format "sum_err_signed_pct = %.4f" [dict get $result signed]]
-    puts [format "sum_err_pct = %.4f" [dict get $result worst]]
+    puts [format "sum_err_pct = %.4f" [judged [dict get $result worst] $breaches]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -34,16 +34,21 @@ namespace eval ::pausize::pixel {
     variable junction [dict create cj 1.35e-3 mj 0.44 pb 0.729 cjsw 3.6e-11 mjsw 0.0009 php 0.2]
 
     variable quad_ports {vdd vss vrst rst sel0 sel1 lo0 lo1 bin0 bin1 col0 col1}
-    variable cells {pixel_quad pixel_patch}
+    variable cells {pixel_quad pixel_patch pixel_strip}
     variable groups 4
-    variable limits [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
-        signoff pixel.limits.toml]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable limits [file join $root signoff pixel.limits.toml]
 }
 
-# Ports of the patch: supplies, row lines from the bottom row up, columns
-proc ::pausize::pixel::patch_ports {} {
+# Ports of the patch: supplies and biases, the gain select's threshold and
+# switch lines, row lines from the bottom row up, columns and the gain select
+# outputs
+proc ::pausize::pixel::patch_ports {{pairs ""}} {
     variable groups
-    set ports {vdd vss vrst ibias}
+    if {$pairs eq ""} {
+        set pairs $groups
+    }
+    set ports {vdd vss vrst ibias cbias vthr azb}
     for {set group 0} {$group < $groups} {incr group} {
         lappend ports rst$group
     }
@@ -52,8 +57,10 @@ proc ::pausize::pixel::patch_ports {} {
             lappend ports $name$row
         }
     }
-    for {set column 0} {$column < 2 * $groups} {incr column} {
-        lappend ports col$column
+    foreach name {col lg} {
+        for {set column 0} {$column < 2 * $pairs} {incr column} {
+            lappend ports $name$column
+        }
     }
     return $ports
 }
@@ -176,19 +183,26 @@ proc ::pausize::pixel::follower {corner unit current level} {
     return [dict create column $column vgs $vgs gain $gain cgg [dict get $point cgg] bound $bound]
 }
 
-# Size the column's bias sink from the falling step of the line
+# The column's bias sink, as the column readout's sizing chose it
 #
-# Only the sink discharges the line, so the first sizing gives the slew of
-# a full 1 V step a share of the settling limit, with the line's capacitance
-# taken as an allowance per row. It is a first sizing, until the line's
-# capacitance is read from the extracted patch.
+# `pausize size column` sizes the sink from the falling step of a line with
+# the full column load; the group's predictions and benches take its current
+# and the line's capacitance at the typical corner.
 proc ::pausize::pixel::column {} {
-    variable targets
-    dict with targets {}
-    set c_column [expr {$rows_column * $column_pixel_fF * 1e-15}]
-    set current [expr {$c_column * $swing_V / ($slew_share * $settle_limit_us * 1e-6)}]
-    set current [expr {ceil($current * 1e6 * 2.0) / 2.0 * 1e-6}]
-    return [dict create unit $sink_unit fingers 1 current $current c_column $c_column]
+    variable root
+    set path [file join $root build column record.dict]
+    if {![file exists $path]} {
+        error "no column design record at '$path' (run 'pausize size column' first)"
+    }
+    set record [::pausize::record::read $path]
+    set sink [dict get $record column]
+    if {![dict exists $record corners tt c_line_pF]} {
+        error "column design record '$path' has no line capacitance at tt"
+    }
+    return [dict create unit [dict get $sink unit] fingers [dict get $sink fingers] \
+        current [dict get $sink current] c_column [expr {1e-12 * [dict get $record corners tt c_line_pF]}] \
+        comparator_unit [dict get $record devices m5 unit] \
+        comparator_current [dict get $record threshold current]]
 }
 
 # Predict the group at one corner
@@ -250,6 +264,7 @@ proc ::pausize::pixel::size {} {
     dict set record column [column]
     dict set record groups $::pausize::pixel::groups
     dict set record patch_ports [patch_ports]
+    dict set record strip_ports [patch_ports 1]
     set pitch [dict get $targets pitch_um]
     set side [dict get $record sizes pd_side]
     dict set record photodiode_share [expr {$side * $side / ($pitch * $pitch)}]
@@ -284,7 +299,8 @@ proc ::pausize::pixel::report {record} {
     set column [dict get $record column]
     lappend lines "" [format "Photodiode area over the pixel %.2f %%, before the shading of its contact" \
         [expr {100.0 * [dict get $record photodiode_share]}]]
-    lappend lines [format "Column bias sink: %d %s finger, %.1f uA, sized for a 1 V fall on %.2f pF" \
+    lappend lines [format "Column bias sink, from the column readout's record: %d %s fingers, %.1f uA;\
+        line capacitance %.2f pF at tt" \
         [dict get $column fingers] [dict get $column unit] [expr {1e6 * [dict get $column current]}] \
         [expr {1e12 * [dict get $column c_column]}]]
     lappend lines "Column levels marked (bound) are the sense node's own level, because the follower\
@@ -358,7 +374,9 @@ proc ::pausize::pixel::netlist {folder record} {
     puts $channel [join $lines \n]
     close $channel
 
-    # Patch: groups in rows from the bottom, a sink at the foot of each line
+    # Patch and strip: groups in rows from the bottom, a sink and a gain
+    # select comparator at the foot of each line, and the reference diodes of
+    # both bias lines
     set column [dict get $record column]
     set unit [dict get $column unit]
     set geometry [::pausize::devices::geometry $unit]
@@ -368,26 +386,40 @@ proc ::pausize::pixel::netlist {folder record} {
         append size [format " %s=%.4g" $key [dict get $geometry $key]]
     }
     set model [::pausize::devices::get $unit model]
-    set lines [list "* pixel_patch schematic, written by pausize netlist from the design record"]
-    lappend lines ".subckt pixel_patch [join [dict get $record patch_ports]]"
-    for {set group 0} {$group < $groups} {incr group} {
-        for {set pair 0} {$pair < $groups} {incr pair} {
-            set low [expr {2 * $group}]
-            set high [expr {$low + 1}]
-            set left [expr {2 * $pair}]
-            set right [expr {$left + 1}]
-            lappend lines "Xg${group}_$pair vdd vss vrst rst$group sel$low sel$high lo$low lo$high\
-                bin$low bin$high col$left col$right pixel_quad"
+    set bias_unit [dict get $column comparator_unit]
+    set bias_geometry [::pausize::devices::geometry $bias_unit]
+    set bias_size [format "w=%s l=%s" [::pausize::devices::get $bias_unit w] [::pausize::devices::get $bias_unit l]]
+    foreach key {ad as pd ps} {
+        append bias_size [format " %s=%.4g" $key [dict get $bias_geometry $key]]
+    }
+    set paths [list $quad]
+    foreach {name pairs ports} [list pixel_patch $groups [dict get $record patch_ports] \
+            pixel_strip 1 [dict get $record strip_ports]] {
+        set lines [list "* $name schematic, written by pausize netlist from the design record"]
+        lappend lines ".subckt $name [join $ports]"
+        for {set group 0} {$group < $groups} {incr group} {
+            for {set pair 0} {$pair < $pairs} {incr pair} {
+                set low [expr {2 * $group}]
+                set high [expr {$low + 1}]
+                set left [expr {2 * $pair}]
+                set right [expr {$left + 1}]
+                lappend lines "Xg${group}_$pair vdd vss vrst rst$group sel$low sel$high lo$low lo$high\
+                    bin$low bin$high col$left col$right pixel_quad"
+            }
         }
+        for {set line 0} {$line < 2 * $pairs} {incr line} {
+            lappend lines "Xsink$line col$line ibias vss vss $model $size"
+            lappend lines "Xgs$line col$line vthr azb cbias lg$line vdd vss gain_select"
+        }
+        lappend lines "Xref ibias ibias vss vss $model $size"
+        lappend lines "Xcref cbias cbias vss vss [::pausize::devices::get $bias_unit model] $bias_size"
+        lappend lines ".ends $name"
+        set path [file join $folder $name.spice]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        lappend paths $path
     }
-    for {set line 0} {$line < 2 * $groups} {incr line} {
-        lappend lines "Xsink$line col$line ibias vss vss $model $size"
-    }
-    lappend lines "Xref ibias ibias vss vss $model $size"
-    lappend lines ".ends pixel_patch"
-    set patch [file join $folder pixel_patch.spice]
-    set channel [open $patch w]
-    puts $channel [join $lines \n]
-    close $channel
-    return [list $quad $patch]
+    return $paths
+
 }

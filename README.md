@@ -31,9 +31,11 @@ Run these two commands from the project root:
     make
     make test
 
-`make` builds the gm/ID tables (`pausize table`), and for the integrator and the pixel group it runs the sizing
-(`pausize size integrator`, `pausize size pixel`), writes the schematic netlists (`pausize netlist`) and tiles the
-layouts (`pausize tile`). `make pixel` builds the pixel group alone. Everything goes under `build/`:
+`make` builds the gm/ID tables (`pausize table`), and for the integrator, the column readout and the pixel group it
+runs the sizing (`pausize size integrator`, `pausize size column`, `pausize size pixel`), writes the schematic
+netlists (`pausize netlist`) and tiles the layouts (`pausize tile`). `make pixel` builds the column readout and the
+pixel group alone. The column readout is sized first, because the pixel group takes its bias current. Everything
+goes under `build/`:
 
 | Output | Contents |
 |---|---|
@@ -41,9 +43,11 @@ layouts (`pausize tile`). `make pixel` builds the pixel group alone. Everything 
 | `build/integrator/record.dict`, `record.txt` | design record: fingers of every device, the switches' time constants, each biased device's predicted ID, gm, gds and VGS at each corner in phase 1 and in phase 2 with the bank on, and the GBW of phase 2 |
 | `build/integrator/integrator.spice` | schematic netlist |
 | `build/gds/integrator.gds` | layout |
+| `build/column/record.dict`, `record.txt` | design record of the column readout: the bias sink's fingers and current, the gain select comparator's devices and capacitors, the threshold step, and at each corner the line's predicted capacitance, both settling steps, the sink's headroom and the comparator's gains |
+| `build/column/gain_select.spice` | schematic netlist of the gain select comparator |
 | `build/pixel/record.dict`, `record.txt` | design record of the pixel group: sizes of the capacitors, photodiode and devices, and at each corner the predicted sense and overflow node capacitances, ratio, conversion gains, full wells, follower levels and the column sink's headroom |
 | `build/pixel/pixel_quad.spice`, `pixel_patch.spice` | schematic netlists of the group and the patch |
-| `build/gds/pixel_quad.gds`, `pixel_patch.gds` | layouts |
+| `build/gds/pixel_quad.gds`, `pixel_patch.gds`, `gain_select.gds` | layouts |
 
 `make test` runs the project tests (`tclsh tests/all.tcl`) and then `signoff run` whole on
 `signoff/integrator.toml` and on `signoff/pixel.toml`. After the sign-offs, `make datasheet` writes their figure
@@ -108,6 +112,7 @@ NAME` finds a block by its folder, so adding a block touches no other block.
 | `lib/` | shared code |
 | `blocks/integrator/` | sizing, floorplan, benches and loop model of the first integrator |
 | `blocks/pixel/` | sizing, leaf cell, floorplan, testbench drive, benches and fill factor of the pixel group and patch |
+| `blocks/column/` | sizing, gain select leaf cell and the `column` and `gainsel` benches of the column readout |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | project tests, with their own inputs in `tests/cases/` |
 | `bench/` | benchmarks of pausize itself (`make bench`) |
@@ -168,9 +173,11 @@ its sense node with C0 (15 fF) and a native source follower, an LO switch to its
 BIN switch to the junction that the four pixels share, and SEL to its column line. One RST transistor joins the
 shared junction to `vrst`. With LO low a pixel reads in high gain, with LO high in low gain, about ten times lower,
 and with every LO and BIN high the group reads the charge of all four pixels through one follower. `pixel_patch`
-places 4x4 groups on 8 column lines with a bias sink at the foot of each, a first sizing of 2.5 uA mirrored from its
-`ibias` port. The leaf cell is drawn by `blocks/pixel/leaf.tcl` and the patch by `blocks/pixel/tile.tcl`.
-`doc/pixel.md` gives the ports, the operating modes, the design record's predictions and the figures.
+places 4x4 groups on 8 column lines. At the foot of each line sit its bias sink, two `n2` fingers mirrored 1:1 from
+the `ibias` port, and a gain select comparator (`gain_select`), which picks the high-gain or the low-gain sample by
+comparing the high-gain sample with the same pixel's reset sample less the threshold. The leaf cell is drawn by
+`blocks/pixel/leaf.tcl`, the comparator by `blocks/column/leaf.tcl` and the patch by `blocks/pixel/tile.tcl`.
+`doc/pixel.md` gives the ports, the operating modes, the design records' predictions and the figures.
 
 ## Layout
 
@@ -201,12 +208,15 @@ The benches are run by the sign-off on the extracted netlist.
 | `loop` (`blocks/integrator/loop.tcl`) | `window_excess_mv`, how far the first integrator leaves 1.3 V to 2.3 V, and `levels`, the levels over the input span after a gain and offset fit, in a behavioural model of the planned loop with Csa, Csb and Ci read from the extracted netlist with the wiring in parallel with each, each the worst of the dead bands 0.55, 0.7 and 0.85 and the two cases with one threshold at each edge of the offset budget |
 
 The pixel group's benches run on the extracted `pixel_quad` with an ideal bias current and the column's
-capacitance on each line:
+capacitance on each line. The column readout's benches run on the extracted `pixel_patch`, with the rows beyond the
+patch added on each line as capacitance scaled from its extracted wiring and one SEL device:
 
 | Bench | Figures |
 |---|---|
 | `gain` (`blocks/pixel/gain.tcl`) | `ratio_err_pct`, the simulated ratio of the high-gain to the low-gain column step for the same charge, against the ratio of the capacitance summed on the sense and overflow nodes to that of the sense node, each from the extracted wiring and each device's own capacitance at its operating point; and beside it the capacitances, the same read from an AC current into the node, and the conversion gains |
 | `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over unequal patterns from 2 % to 100 % of the binned range, after a calibration with one pattern at 50 % |
+| `column` (`blocks/column/column.tcl`) | `t_settle_us`, the slower of a falling and a rising 1 V step of every line to 1 mV, each from the previous row's level and judged less the selected pixel's own drift; `i_bias_ua`, the largest current through an extracted sink with every line held at its reset level |
+| `gainsel` (`blocks/column/gainsel.tcl`) | `right`, 1 only if every comparator picks the high-gain sample at the threshold less 3 % of the range and the low-gain sample at the threshold plus 3 %; `trip_err_pct`, the far end of each comparator's last bracket from the threshold charge after a search, in % of the high-gain range |
 
 To run one bench while you design, use for example
 `signoff sim signoff/integrator.toml openloop --corner tt --samples 0`.
@@ -222,9 +232,10 @@ of the project, builds and runs against one check: the table builder sweeping wi
 lookup taking another corner's table (`spec:gm_match`), the sizing giving the tail a quarter of its fingers
 (`spec:settle_at_corners`), and the tiler cutting `pd` from the power-down inverter (`lvs` and
 `spec:i_off_at_corners`). `doc/trust.md` gives the figure expected of each and the figure that the run gave.
-`signoff/pixel.toml` lists four, from two patches of the pixel group's leaf: the group node cut from one BIN drain
-(`lvs` and `spec:binned_sum`) and every BIN gate on its row's LO line (`lvs` and `spec:gain_ratio`). `doc/pixel.md`
-gives their figures.
+`signoff/pixel.toml` lists eight: the group node cut from one BIN drain (`lvs` and `spec:binned_sum`), every BIN gate
+on its row's LO line (`lvs` and `spec:gain_ratio`), the `ibias` reference drawn with one finger (`lvs` and
+`spec:column_bias`) and the comparator's input capacitor joined to the threshold side's input (`lvs` and
+`spec:gain_select_branch_at_corners`). `doc/pixel.md` gives their figures.
 
 ## Documents
 

@@ -6,7 +6,9 @@ source follower. A lateral-overflow switch (LO) joins the sense node to an overf
 capacitor C1, and a BIN switch joins the overflow node to a junction that the four pixels share. One reset
 transistor (RST), shared by the group, connects that junction to `vrst`, and SEL connects each follower to its
 column line. The group has 17 transistors. `pixel_patch` places 4x4 groups, 8 rows by 8 columns of pixels, on one
-column line per pixel column, with a bias sink at the foot of each line.
+column line per pixel column. At the foot of each line sit its bias sink and a gain select comparator
+(`gain_select`), which picks the high-gain or the low-gain sample of each pixel. `pixel_strip` is the same
+readout one group wide: four groups on two lines, with their foot.
 
 ![Layout of the pixel group](pixel_quad_layout.png)
 
@@ -17,10 +19,8 @@ upper half of the pixel, both on a ground plane of met3 that is also their botto
 photodiode open. The row lines run on met1 under C1, the column line and the supply on met2. The group's reset
 transistor lies under C1 of the lower left pixel.
 
-The group meets both of its rows at every corner: the HG/LG ratio lies within 0.04 % of the ratio of the summed
-capacitances, and the binned readout within 0.82 % of the injected sum. The column rows and the gain select are not
-built yet and stay on `signoff/pending`. The figures below come from the pixel sign-off in the clean-clone CI run of
-commit 2d6f490 on 2 cores, which ended `SIGNOFF OPEN` with only the pending rows open and took 33 s.
+The group and its column readout meet every row of the specification at every corner and in every mismatch sample.
+FIGURES_SUMMARY
 
 ## Ports
 
@@ -35,8 +35,16 @@ commit 2d6f490 on 2 cores, which ended `SIGNOFF OPEN` with only the pending rows
 | `col0`, `col1` | output | 0.4 V to 1.4 V | column lines of the left and the right pixel |
 
 `pixel_patch` has the same supplies and `vrst`, the rows `rst0` to `rst3`, `lo0` to `lo7`, `bin0` to `bin7` and
-`sel0` to `sel7` from the bottom up, the columns `col0` to `col7` from the left, and `ibias`, the reference current
-of the column sinks, into a diode-connected finger at the foot of the patch.
+`sel0` to `sel7` from the bottom up, the columns `col0` to `col7` from the left, and the column readout's own ports.
+`pixel_strip` has the same rows and the columns `col0` and `col1` with their outputs.
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| `ibias` | input | 6.5 uA | reference current of the column sinks, into a diode of as many fingers as a sink |
+| `cbias` | input | 2 uA | reference current of the comparators, into a one-finger diode; each comparator's tail and second stage carry the same |
+| `vthr` | input | 0 V, stepping by 0.6744 V | threshold line, common to every comparator |
+| `azb` | input | 3.3 V logic, active low | closes the comparators' auto-zero switches |
+| `lg0` to `lg7` | output | 3.3 V logic | high when the pixel's signal is above the threshold, which picks the low-gain sample |
 
 ## Operation
 
@@ -49,6 +57,28 @@ LO and read the low-gain sample, where the sense node and the overflow node shar
 reset levels. During integration LO may sit at an intermediate level so that charge beyond the high-gain range spills
 onto C1, and RST at an intermediate level so that the shared junction drains to `vrst`. These intermediate levels are
 not benched yet.
+
+### Row readout and gain select
+
+Each line's comparator compares the high-gain sample with the same pixel's reset sample, taken after it, less the
+threshold. With `azb` low, each input of the comparator's pair is closed on its own drain, so the input
+capacitors `cin` (from the line) and `ct` (from `vthr`) store the high-gain sample and the pair's offset. Raise
+`azb`, read the low-gain sample, reset the pixel and wait for the reset sample. The line's rise from the high-gain
+sample to the reset level then reaches the pair through `cin`. Step `vthr` up by the threshold step, which reaches
+the other input through `ct`. `lg` goes high, for the low-gain sample, when the line rose by more than the
+threshold step. The outputs are static and hold while the inputs are held.
+
+| Step | `azb` | `vthr` | Line |
+|---|---|---|---|
+| high-gain sample, 2 us after the charge | low | 0 V | high-gain level |
+| low-gain sample, then reset and release | high | 0 V | low-gain level, then reset level |
+| reset sample, 2 us after the release | high | 0 V | reset level |
+| decision, 0.3 us after the step | high | 0.6744 V | reset level |
+
+The threshold is 80 % of the high-gain range, a drop of 0.8 V of the sense node from its reset level. The step
+on `vthr` is the line's drop for that sense node drop at tt, 0.6744 V, from a DC run of the schematic follower,
+SEL and sink that `pausize size column` makes. The tables give 0.6847 V, because they put the follower's gain about
+1.5 % high, which would move the trip by more than 1 % of the range.
 
 In binning mode, hold both rows' LO and BIN high after the reset. The charge of the four pixels then shares the four
 sense nodes, the four overflow nodes and the shared junction, and you read it through any one follower of the group.
@@ -91,19 +121,49 @@ binned, at tt. The record's wiring allowances (5 fF on the sense node, 20 fF on 
 extraction of the first layout, where most of the overflow node's wiring is C1's top plate against the ground plane
 around its edge. The extracted group at tt has Csn 43.3 fF, Con 372.5 fF and a ratio of 9.60.
 
-The column's bias sink is a first sizing: one finger of the `n2` unit at 2.5 uA, enough to slew a falling 1 V step
-on an allowance of 2 fF a row for the 1,204 rows of a column in half of the 2 us row time. It will be sized again from
-the extracted line, with the row settling and column bias rows that are still pending.
+### Column readout
+
+`pausize size column` sizes the column readout before the group, because the group's predictions take its bias
+current. The falling step of a line sets the current: only the sink discharges the line, at I/C, until the line
+comes within I/g of its level, and then the line settles with the time constant of the follower's conductance g and
+SEL's resistance in series. The line's capacitance is 1,204 rows of a wiring allowance of 4.5 fF, the extracted
+wiring of the first patch's line, and SEL's source junction, plus the comparator's input capacitor. The sizing
+takes the least current, on a 0.5 uA grid, for which the slower step of every corner settles within 65 % of the
+2 us limit: 6.5 uA. Two `n2` fingers a line keep 0.15 V over VDSAT at the bottom of the range and 0.05 V at the end
+of the 1 V fall, which lies 0.15 V below the range.
+
+| Figure (design record) | tt | ss/-20 C | ff/85 C |
+|---|---|---|---|
+| line capacitance, 1,204 rows | 6.29 pF | 6.94 pF | 5.66 pF |
+| falling step to 0.1 % | 1.18 us | 1.27 us | 1.06 us |
+| rising step to 0.1 % | 0.62 us | 0.61 us | 0.64 us |
+| sink headroom at the bottom of the range | 0.28 V | 0.23 V | 0.34 V |
+
+The comparator is a thick-oxide NMOS pair (`n1` fingers) on a PMOS mirror (`p1`), with a 2 uA tail (`n2`), a PMOS
+second stage of two `p1` fingers on an `n2` sink, and an output inverter. Its auto-zero switches are PMOS devices
+(0.42 um by 0.5 um), since the inputs sit at about 2.2 V, where an NMOS switch would have under 1 V of gate drive.
+`cin` and `ct` are MiM capacitors of 7 um by 7 um, about 102 fF, whose bottom plates lie on the line and on `vthr`
+and shield the inputs from the devices under them. The record predicts a first-stage gain of 139 and a second-stage
+gain of 195 at tt, so 68 uV at the line swing the second stage over half the supply, and 319 uV of sampled noise at
+the line. The cell is 18.5 um wide, the column pitch, and 17.7 um tall.
 
 ## Benches
 
 | Bench | Figures |
 |---|---|
 | `gain` (`blocks/pixel/gain.tcl`) | `ratio_err_pct`, the simulated ratio of the high-gain to the low-gain step at the column for the same 1 fC into pixel 00's sense node, against (Csn + Con)/Csn. Csn is summed on the sense node with LO low and Csn + Con on the sense and overflow nodes with LO high, each at the operating point just before its injection, from the extracted wiring capacitors, weighted by 1 - w where w is the other end's gain from the node, and each device's own charge at its operating point from an AC run of that device alone. `csn_ac_ff` and `ctotal_ac_ff` read the same capacitances from an AC current into the node, as a check of the sum. |
-| `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over five unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 % of the binned range, after a calibration with one pattern at 50 %. The range is the design record's binned full well at tt, the same charges at every corner. |
+| `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over five unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 % of the binned range, after a calibration with one pattern at 50 %. The range is the design record's binned full well at tt, the same charges at every corner. A pattern that takes the column below the sink's VDSAT, where the ideal load no longer stands for the sink, makes the run print 100 % with the measured figure beside it. |
+| `column` (`blocks/column/column.tcl`, on `pixel_patch`) | `t_settle_us`, the slower of a falling and a rising 1 V step of every line to 1 mV: row 0 at its reset level and row 1 charged 1 V lower, selected in turn, each step timed from the 50 % point of the new row's SEL edge. `i_bias_ua`, the largest current through an extracted sink with every line held at its reset level by a source and every SEL off. |
+| `gainsel` (`blocks/column/gainsel.tcl`, on `pixel_strip`) | `right` and `trip_err_pct` for the comparators of both lines, with charge injected into pixel row 0 and the readout of the table above. A slow ramp of current first reads the charge at which each sense node has fallen by the threshold (0.8 V) and by the range (1 V). `right` is 1 only if every comparator picks the high-gain sample at the threshold less 3 % of the range and the low-gain sample at the threshold plus 3 %. Six halvings of the bracket between them then find each trip, and `trip_err_pct` is the far end of the last bracket, 0.094 % of the range wide, from the threshold charge. |
 
-Both benches run on the extracted `pixel_quad` with an ideal bias current and the column's capacitance on each line,
-as the design record gives them. The `gain` transient carries a second, dark copy of the group, and each step is read
+`gain` and `binning` run on the extracted `pixel_quad` with an ideal bias current and the column's capacitance on
+each line, as the design records give them. `column` and `gainsel` add the rows beyond the patch on each line as
+a capacitor: for each of the 1,196 rows, the line's extracted wiring over its 8 rows, less the capacitors to the
+foot's own nets, plus one SEL device's capacitance from an AC run at the line's two levels. Both hold every group
+but the one under test at reset, so that no node floats. `column` judges each line less its selected pixel's own
+drift, the sense node scaled by the line's step over the sense nodes' step, because the photodiode's leak at
+85 C moves a held sense node by about 0.5 mV/us. `gainsel` runs its decks with a charge tolerance of 0.01 fC, since
+the default of 10 fC moved the reset level of the line by up to 2 mV between conversions. The `gain` transient carries a second, dark copy of the group, and each step is read
 against it, so that the leakage of the floating nodes drops out: a probe of the bench without the copy, on the
 extracted group at ff/85 C, found 0.58 mV/us on a sense node. The `binning` bench does not subtract leakage: by the
 node currents of its own run at ff/85 C, about 0.56 points of its 0.82 % come from the junction leakage of the
@@ -167,16 +227,23 @@ Generated by doc/datasheet.tcl from build/signoff/pixel/spec with the limits of 
 
 ## Planted faults
 
-`signoff/pixel.toml` lists four faults, two patches under `tests/faults/` that the sign-off applies to a copy of the
-project, builds with `make pixel` and runs against one check each.
+`signoff/pixel.toml` lists eight faults, four patches under `tests/faults/` that the sign-off applies to a copy of
+the project, builds with `make pixel` and runs against one check each.
 
 | Fault | Patch | Must fail | Expected | Figure from the run |
 |---|---|---|---|---|
-| `bin_open_lvs` | the group node's met2 stops below pixel 11's BIN drain | `lvs` | `fj` without one drain in every group | 264 nets in the layout against 248 |
-| `bin_open_sum` | the same | `spec:binned_sum` | 75 % | 74.8 % to 74.9 % |
-| `bin_on_lo_lvs` | every BIN gate on its row's LO line | `lvs` | `bin0` to `bin7` without gates | each `lo` port with 8 more gates |
-| `bin_on_lo_ratio` | the same | `spec:gain_ratio` | the low-gain node about twice Csn + Con | 103.6 % to 104.6 % |
+| `bin_open_lvs` | the group node's met2 stops below pixel 11's BIN drain | `lvs` | `fj` without one drain in every group | FAULT_BIN_OPEN_LVS |
+| `bin_open_sum` | the same | `spec:binned_sum` | 75 % | FAULT_BIN_OPEN_SUM |
+| `bin_on_lo_lvs` | every BIN gate on its row's LO line | `lvs` | `bin0` to `bin7` without gates | FAULT_BIN_ON_LO_LVS |
+| `bin_on_lo_ratio` | the same | `spec:gain_ratio` | the low-gain node about twice Csn + Con | FAULT_BIN_ON_LO_RATIO |
+| `ref_single_lvs` | the `ibias` reference drawn with one finger | `lvs` | the reference at half its width | FAULT_REF_SINGLE_LVS |
+| `ref_single_bias` | the same | `spec:column_bias` | about 13 uA in each sink | FAULT_REF_SINGLE_BIAS |
+| `cin_on_g2_lvs` | `cin`'s top plate joined to `ct`'s, g1's riser stopped short of it | `lvs` | `cin` on g2 | FAULT_CIN_LVS |
+| `cin_on_g2_branch` | the same | `spec:gain_select_branch_at_corners` | the high-gain sample picked at both sides of the threshold | FAULT_CIN_BRANCH |
 
 The figures are those of the CI run named above. Under `bin_open_sum` the calibration, which puts 40 % of its
 charge on pixel 11, reads only 0.6 of its total, and the pattern that puts 85 % on pixel 11 then reads 0.15/0.6 of
-its total, 75 % low.
+its total, 75 % low. At ff/85 C the full pattern of that fault also takes the column below the sink's VDSAT, and the
+run prints 100 %. Under `cin_on_g2_branch` both capacitors drive the gate of m2, so the line's rise and the
+threshold step both raise it, and the search finds no trip within the 50 % of the range that it covers past the
+threshold.

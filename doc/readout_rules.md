@@ -1,8 +1,7 @@
 # Pixel and column readout: rules for the benches
 
 The rules below come from the second review of the plan and bind the pixel and column benches and the sizing. The
-`binning` bench of the pixel group follows its rule. The column line's bench and the gain select comparator are not
-built yet, and their rows stay on `signoff/pending` until their benches cover them.
+`binning`, `column` and `gainsel` benches and `pausize size column` follow them.
 
 ## Gain select polarity
 
