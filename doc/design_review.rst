@@ -3,9 +3,8 @@ Design review
 
 This table holds every finding against the integrator plan and the pixel readout plan, from the first review of the
 architecture, the second review of the plan, the review of the loop change and the review of the start-up change, and
-the findings of the project's own work on the integrator and the pixel group, with the fix and the test or sign-off
-run that covers it. The numbers follow the
-architecture's own review. A finding whose part is not built yet names the work that will add its coverage, and its row
+the findings of the project's own work on the integrator, the pixel group and the column readout, with the fix and
+the test or sign-off run that covers it. The numbers follow the architecture's own review. A finding whose part is not built yet names the work that will add its coverage, and its row
 stays on ``signoff/pending`` until then.
 
 Findings of the first review
@@ -145,7 +144,7 @@ Findings of the first review
      - minor
      - The branch test uses the threshold plus and minus 3 % of the range.
      - Rows ``gain_select_branch`` (30 samples) and ``gain_select_branch_at_corners`` in the pixel sign-off of
-       RUNREF: every comparator picked the right branch at both sides. ``tests/gainsel.test`` (a pick short of a
+       the clean-clone CI run of commit 42e3a2e: every comparator picked the right branch at both sides. ``tests/gainsel.test`` (a pick short of a
        full logic level is not right).
    * - 15
      - One row of NMOS fingers would be about 90 um wide.
@@ -190,7 +189,7 @@ Findings of the second review
      - serious
      - Threshold and range are collected signal below the reset level, and high gain is picked above the threshold
        voltage ("Pixel and column readout: rules for the benches").
-     - Rows ``gain_select_branch`` and ``gain_select_branch_at_corners`` in the pixel sign-off of RUNREF, with
+     - Rows ``gain_select_branch`` and ``gain_select_branch_at_corners`` in the pixel sign-off of the clean-clone CI run of commit 42e3a2e, with
        charge injected into the extracted pixel. Planted fault ``cin_on_g2_branch``. ``tests/gainsel.test`` (a
        low-gain pick below the threshold and both picks the wrong way round are not right).
    * - 19
@@ -199,7 +198,7 @@ Findings of the second review
      - serious
      - The ``column`` bench takes the slower of a rising and a falling 1 V step, and the sizing sizes the bias for
        the falling one.
-     - Row ``row_settle`` in the pixel sign-off of RUNREF (ROWSETTLE). ``tests/column.test`` (steps 10 ns either
+     - Row ``row_settle`` in the pixel sign-off of the clean-clone CI run of commit 42e3a2e (1.33 us to 1.37 us, the falling step the slower at every corner). ``tests/column.test`` (steps 10 ns either
        side of the limit, a slower rise or fall in either order, a line still moving fails) and
        ``tests/column_size.test`` (the slower step sets the current).
    * - 20
@@ -216,7 +215,7 @@ Findings of the second review
      - The column bias row reports the value that the sizing chose, not the current that flows.
      - serious
      - ``column.i_bias_ua`` is the current measured through the extracted bias source at the highest line level.
-     - Row ``column_bias`` in the pixel sign-off of RUNREF (COLUMNBIAS). Planted fault ``ref_single_bias``.
+     - Row ``column_bias`` in the pixel sign-off of the clean-clone CI run of commit 42e3a2e (6.51 uA to 6.53 uA). Planted fault ``ref_single_bias``.
        ``tests/column.test`` (against an operating point of the mirror alone, within 1 %).
 
 Findings of the loop change review
@@ -259,7 +258,7 @@ Findings of the loop change review
      - The comparator compares the high-gain sample with the same pixel's reset sample less the threshold, and both
        gain select rows are measured through the extracted pixel with injected charge at every corner.
      - Rows ``gain_select_trip``, ``gain_select_branch`` and their rows at every corner in the pixel sign-off of
-       RUNREF (TRIPFIG). The corners move the line's reset level from CORNERSPREAD, and each comparator follows its
+       the clean-clone CI run of commit 42e3a2e (0.28 % to 0.75 % of the range over 30 samples and 0.38 % to 0.84 % at the corners). The corners move the line's reset level from 1.127 V at ss/-20 C to 1.231 V at ff/85 C, and each comparator follows its
        own pixel.
    * - 25
      - A clocked transient with a forced 0.05 ns step makes ``power`` and ``settle`` alone take about 52 minutes of
@@ -936,10 +935,11 @@ ngspice deck where the row says so.
      - The ``gainsel`` bench on the whole patch took 27 s to 41 s a run on 2 cores, and its 33 runs put the pixel
        sign-off at 13.7 minutes of 2 cores (a timed run of this work), past its 8-minute share. Most of the time goes
        to the few hundred time points around each conversion's edges, each costing a solve of the whole patch.
+     - serious
      - ``gainsel`` runs on ``pixel_strip``, one group wide and as tall as the patch, with the same rows and foot on
        its two lines. At tt its comparators trip where the patch's do (-0.56 % on an inner line, -0.19 % on an edge
        line, at four halvings), in 4 s instead of 21 s.
-     - CI wall time of the pixel sign-off (TIMEFIG).
+     - CI wall time of the pixel sign-off (303 s in the clean-clone CI run of commit 42e3a2e, with ``gainsel`` at 5.6 s to 9.7 s a run).
    * - C10
      - An NMOS auto-zero switch at the comparator's input level of about 2.2 V has under 1 V of gate drive, near
        its threshold with the body effect.

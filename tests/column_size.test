@@ -116,6 +116,18 @@ test column_size-3.2 {a threshold run without ngspice fails} -body {
     }
 } -returnCodes error -match glob -result {*ngspice*}
 
+test column_size-3.3 {the tt section of the kit's library comes with absolute includes and its parameters} -body {
+    set lines [::pausize::column::kit_section tt]
+    set includes [lsearch -all -inline -regexp $lines {^\.include "/}]
+    list [expr {[llength $includes] > 5}] [llength [lsearch -all -inline -glob $includes *models_fet.spice*]] \
+        [llength [lsearch -all -inline -regexp $lines {^\.param MC_MM_SWITCH=0}]] \
+        [llength [lsearch -all -inline -regexp $lines {^\.include [^"]}]]
+} -result {1 1 1 0}
+
+test column_size-3.4 {a section that the kit's library lacks fails} -body {
+    ::pausize::column::kit_section nokit
+} -returnCodes error -match glob -result {the model library '*' has no complete section 'nokit'}
+
 # Record
 puts "column_size: sizing the column readout"
 set record [::pausize::column::size]

@@ -263,6 +263,40 @@ proc ::pausize::column::comparator_point {corner current} {
         resolution [expr {$vdd / 2.0 / ($first * $second * $attenuation)}]]
 }
 
+# Read one process section of the kit's model library as lines
+#
+# ngspice takes about 9 s to find a section through .lib, and under half a
+# second for the same files included directly, so the section's lines are
+# copied with each include made absolute.
+proc ::pausize::column::kit_section {process} {
+    set library [::pausize::table::library]
+    if {![file readable $library]} {
+        error "no model library at '$library'"
+    }
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {[string tolower [lindex $words 0]] eq ".lib" && [lindex $words 1] eq $process}]
+            continue
+        }
+        if {[string tolower [lindex $words 0]] eq ".endl"} {
+            return $lines
+        }
+        if {[string tolower [lindex $words 0]] eq ".include"} {
+            set path [string trim [lindex $words 1] {"'}]
+            lappend lines ".include \"[file normalize [file join [file dirname $library] $path]]\""
+        } elseif {[llength $words] > 0 && [string index [lindex $words 0] 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    error "the model library '$library' has no complete section '$process'"
+}
+
 # Run the follower, SEL and the sink of one line at tt in ngspice
 #
 # The tables put the follower's gain about 1.5 % high over the threshold's
@@ -285,7 +319,7 @@ proc ::pausize::column::threshold_step {record_pixel current fingers drop} {
         append sink [format " %s=%.4g" $key [dict get $geometry $key]]
     }
     set lines [list "* follower path of one column line at tt" \
-        ".lib [::pausize::table::library] [dict get $corner process]" ".temp [dict get $corner temp]" \
+        {*}[kit_section [dict get $corner process]] ".temp [dict get $corner temp]" \
         "Vdd vdd 0 [dict get $targets vdd]" "Vsel sel 0 [dict get $targets vdd]" "Vsn sn 0 $vrst" \
         [format "Ibias vdd ibias %.6g" $current]]
     foreach name {sf00 sel00} {

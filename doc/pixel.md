@@ -20,7 +20,10 @@ photodiode open. The row lines run on met1 under C1, the column line and the sup
 transistor lies under C1 of the lower left pixel.
 
 The group and its column readout meet every row of the specification at every corner and in every mismatch sample.
-FIGURES_SUMMARY
+The HG/LG ratio lies within 0.23 % of the ratio of the summed capacitances, the binned readout within 0.68 % of the
+injected sum, every column line settles within 1.37 us with the bias current at 6.5 uA, and each comparator trips
+within 0.84 % of the high-gain range of its threshold. The figures below come from the pixel sign-off in the
+clean-clone CI run of commit 42e3a2e on 2 cores, which ended `SIGNOFF PASS` and took 303 s.
 
 ## Ports
 
@@ -58,6 +61,16 @@ reset levels. During integration LO may sit at an intermediate level so that cha
 onto C1, and RST at an intermediate level so that the shared junction drains to `vrst`. These intermediate levels are
 not benched yet.
 
+In binning mode, hold both rows' LO and BIN high after the reset. The charge of the four pixels then shares the four
+sense nodes, the four overflow nodes and the shared junction, and you read it through any one follower of the group.
+
+| Mode | `rst` | BIN | LO | Node that holds the charge |
+|---|---|---|---|---|
+| reset | high | high | high | all at `vrst` |
+| high gain | low | low | low | sense node, Csn |
+| low gain | low | low | high | sense node and overflow node, Csn + Con |
+| binning | low | high, both rows | high, both rows | the whole group |
+
 ### Row readout and gain select
 
 Each line's comparator compares the high-gain sample with the same pixel's reset sample, taken after it, less the
@@ -80,16 +93,6 @@ on `vthr` is the line's drop for that sense node drop at tt, 0.6744 V, from a DC
 SEL and sink that `pausize size column` makes. The tables give 0.6847 V, because they put the follower's gain about
 1.5 % high, which would move the trip by more than 1 % of the range.
 
-In binning mode, hold both rows' LO and BIN high after the reset. The charge of the four pixels then shares the four
-sense nodes, the four overflow nodes and the shared junction, and you read it through any one follower of the group.
-
-| Mode | `rst` | BIN | LO | Node that holds the charge |
-|---|---|---|---|---|
-| reset | high | high | high | all at `vrst` |
-| high gain | low | low | low | sense node, Csn |
-| low gain | low | low | high | sense node and overflow node, Csn + Con |
-| binning | low | high, both rows | high, both rows | the whole group |
-
 ## Design
 
 `pausize size pixel` sizes the group. C0 is a square of 2.6 um and C1 17 um by 10.1 um, the least on the drawing grid
@@ -100,21 +103,21 @@ ratio. At 25 um2 the ratio is near 10. The photodiode's uncovered area is 7.27 %
 or the MiM plate covers, over a quarter of the group).
 
 The follower is a native device (`nfet_03v3_nvt`, W = 1 um, L = 0.6 um), whose table `nv06` the sizing reads. Its
-output sits about 0.18 V below the sense node at the column's 2.5 uA, with a gain of 0.87. At the bottom of the range
+output sits about 0.23 V below the sense node at the column's 6.5 uA, with a gain of 0.86. At the bottom of the range
 the native device carries the bias current below VGS = 0, where the tables end, and the design record takes the
 column at the sense node's own level there. The switches are thick-oxide devices of 0.84 um by 0.5 um, SEL 1 um by
 0.5 um.
 
-The design record that `pausize size pixel` writes (the build of commit e24b177) predicts at each corner:
+The design record that `pausize size pixel` writes (the build of commit 42e3a2e) predicts at each corner:
 
 | Figure | tt | ss/-20 C | ff/85 C |
 |---|---|---|---|
-| sense node Csn | 42.2 fF | 43.9 fF | 40.5 fF |
+| sense node Csn | 42.2 fF | 44.0 fF | 40.5 fF |
 | overflow node Con | 372 fF | 412 fF | 333 fF |
-| HG/LG ratio (Csn + Con)/Csn | 9.82 | 10.39 | 9.23 |
-| high-gain conversion gain at the column | 3.30 uV/e- | 3.18 uV/e- | 3.42 uV/e- |
-| low-gain conversion gain at the column | 0.336 uV/e- | 0.306 uV/e- | 0.370 uV/e- |
-| column at reset | 1.32 V | 1.26 V | 1.40 V |
+| HG/LG ratio (Csn + Con)/Csn | 9.81 | 10.38 | 9.22 |
+| high-gain conversion gain at the column | 3.26 uV/e- | 3.15 uV/e- | 3.37 uV/e- |
+| low-gain conversion gain at the column | 0.333 uV/e- | 0.304 uV/e- | 0.366 uV/e- |
+| column at reset | 1.27 V | 1.21 V | 1.34 V |
 
 The full wells over the 1 V range of the sense node are 263 ke- in high gain, 2.59 Me- in low gain and 10.3 Me-
 binned, at tt. The record's wiring allowances (5 fF on the sense node, 20 fF on the overflow node) come from the
@@ -154,7 +157,7 @@ the line. The cell is 18.5 um wide, the column pitch, and 17.7 um tall.
 | `gain` (`blocks/pixel/gain.tcl`) | `ratio_err_pct`, the simulated ratio of the high-gain to the low-gain step at the column for the same 1 fC into pixel 00's sense node, against (Csn + Con)/Csn. Csn is summed on the sense node with LO low and Csn + Con on the sense and overflow nodes with LO high, each at the operating point just before its injection, from the extracted wiring capacitors, weighted by 1 - w where w is the other end's gain from the node, and each device's own charge at its operating point from an AC run of that device alone. `csn_ac_ff` and `ctotal_ac_ff` read the same capacitances from an AC current into the node, as a check of the sum. |
 | `binning` (`blocks/pixel/binning.tcl`) | `sum_err_pct`, the worst error of the binned charge against the injected sum over five unequal patterns at 2 %, 10 %, 25 %, 75 % and 100 % of the binned range, after a calibration with one pattern at 50 %. The range is the design record's binned full well at tt, the same charges at every corner. A pattern that takes the column below the sink's VDSAT, where the ideal load no longer stands for the sink, makes the run print 100 % with the measured figure beside it. |
 | `column` (`blocks/column/column.tcl`, on `pixel_patch`) | `t_settle_us`, the slower of a falling and a rising 1 V step of every line to 1 mV: row 0 at its reset level and row 1 charged 1 V lower, selected in turn, each step timed from the 50 % point of the new row's SEL edge. `i_bias_ua`, the largest current through an extracted sink with every line held at its reset level by a source and every SEL off. |
-| `gainsel` (`blocks/column/gainsel.tcl`, on `pixel_strip`) | `right` and `trip_err_pct` for the comparators of both lines, with charge injected into pixel row 0 and the readout of the table above. A slow ramp of current first reads the charge at which each sense node has fallen by the threshold (0.8 V) and by the range (1 V). `right` is 1 only if every comparator picks the high-gain sample at the threshold less 3 % of the range and the low-gain sample at the threshold plus 3 %. Six halvings of the bracket between them then find each trip, and `trip_err_pct` is the far end of the last bracket, 0.094 % of the range wide, from the threshold charge. |
+| `gainsel` (`blocks/column/gainsel.tcl`, on `pixel_strip`) | `right` and `trip_err_pct` for the comparators of both lines, with charge injected into pixel row 0 and the readout of the table above, less the low-gain read, which does not touch the comparator. A slow ramp of current first reads the charge at which each sense node has fallen by the threshold (0.8 V) and by the range (1 V). `right` is 1 only if every comparator picks the high-gain sample at the threshold less 3 % of the range and the low-gain sample at the threshold plus 3 %. Six halvings of the bracket between them then find each trip, and `trip_err_pct` is the far end of the last bracket, 0.094 % of the range wide, from the threshold charge. |
 
 `gain` and `binning` run on the extracted `pixel_quad` with an ideal bias current and the column's capacitance on
 each line, as the design records give them. `column` and `gainsel` add the rows beyond the patch on each line as
@@ -163,19 +166,22 @@ foot's own nets, plus one SEL device's capacitance from an AC run at the line's 
 but the one under test at reset, so that no node floats. `column` judges each line less its selected pixel's own
 drift, the sense node scaled by the line's step over the sense nodes' step, because the photodiode's leak at
 85 C moves a held sense node by about 0.5 mV/us. `gainsel` runs its decks with a charge tolerance of 0.01 fC, since
-the default of 10 fC moved the reset level of the line by up to 2 mV between conversions. The `gain` transient carries a second, dark copy of the group, and each step is read
-against it, so that the leakage of the floating nodes drops out: a probe of the bench without the copy, on the
-extracted group at ff/85 C, found 0.58 mV/us on a sense node. The `binning` bench does not subtract leakage: by the
-node currents of its own run at ff/85 C, about 0.56 points of its 0.82 % come from the junction leakage of the
-joined node over the 1.7 us between the samples.
+the default of 10 fC moved the reset level of the line by up to 2 mV between conversions.
+
+The `gain` transient carries a second, dark copy of the group, and each step is read against it, so that the leakage of the floating nodes drops out: a probe of the bench without the copy, on the
+extracted group at ff/85 C, found 0.58 mV/us on a sense node. The `binning` bench does not subtract leakage: in the
+clean-clone CI run of commit 2d6f490, by the node currents of its own run at ff/85 C, about 0.56 points of its
+0.82 % came from the junction leakage of the joined node over the 1.7 us between the samples.
 
 To run a bench while you design, use for example `signoff sim signoff/pixel.toml gain --corner tt --samples 0`.
 
 ## Figures
 
 Every figure below comes from the extracted layout. The corners are tt at 27 C, ss at -20 C with high resistance and
-capacitance, and ff at 85 C with low resistance and capacitance. Neither row of the group has mismatch samples. The
-wall time of a run is that of the sign-off's run folder, on 2 cores with two runs at a time.
+capacitance, and ff at 85 C with low resistance and capacitance. The two gain select rows also run 30 mismatch
+samples at tt, which the last column of the `gainsel` table gives as the least to the greatest figure; the other
+rows have none. The wall time of a run is that
+of the sign-off's run folder, on 2 cores with two runs at a time.
 
 <!-- figures generated by doc/datasheet.tcl -->
 Generated by doc/datasheet.tcl from build/signoff/pixel/spec with the limits of signoff/pixel.limits.toml, signoff/pixel.toml.
@@ -184,45 +190,71 @@ Generated by doc/datasheet.tcl from build/signoff/pixel/spec with the limits of 
 
 | Figure | Limit | tt | ss/-20 C | ff/85 C |
 |---|---|---|---|---|
-| cg_binned_uv |  | 0.08178 | 0.07311 | 0.09205 |
+| cg_binned_uv |  | 0.08023 | 0.07184 | 0.09019 |
 | node_spread_mv |  | 0.000 | 0.000 | 0.000 |
-| column_drift_mv |  | 0.005000 | 0.004000 | 0.01900 |
+| column_drift_mv |  | 0.01030 | 0.005000 | 0.08140 |
 | range_ke |  | 1.034e+04 | 1.034e+04 | 1.034e+04 |
 | total_dark_ke |  | 206.8 | 206.8 | 206.8 |
-| err_dark_pct |  | 0.4120 | 0.4001 | 0.8158 |
+| err_dark_pct |  | -0.2994 | 0.02740 | -0.6758 |
 | total_tenth_ke |  | 1034 | 1034 | 1034 |
-| err_tenth_pct |  | 0.2252 | 0.2334 | 0.2747 |
+| err_tenth_pct |  | -0.08970 | -0.05750 | -0.07000 |
 | total_quarter_ke |  | 2585 | 2585 | 2585 |
-| err_quarter_pct |  | 0.1705 | 0.1701 | 0.1847 |
-| total_three_quarters_ke |  | 7755 | 7755 | 7755 |
-| err_three_quarters_pct |  | -0.2817 | -0.2589 | -0.3136 |
+| err_quarter_pct |  | -0.05400 | -0.02460 | -0.08260 |
+| total_three_quarters_ke |  | 7756 | 7756 | 7756 |
+| err_three_quarters_pct |  | -0.1305 | -0.1181 | -0.1582 |
 | total_full_ke |  | 1.034e+04 | 1.034e+04 | 1.034e+04 |
-| err_full_pct |  | -0.6737 | -0.6057 | -0.7681 |
-| sum_err_signed_pct |  | -0.6737 | -0.6057 | 0.8158 |
-| sum_err_pct | <= 2 % | 0.6737 | 0.6057 | 0.8158 |
+| err_full_pct |  | -0.4052 | -0.3563 | -0.4906 |
+| sum_err_signed_pct |  | -0.4052 | -0.3563 | -0.6758 |
+| sum_err_pct | <= 2 % | 0.4052 | 0.3563 | 0.6758 |
+
+### column
+
+| Figure | Limit | tt | ss/-20 C | ff/85 C |
+|---|---|---|---|---|
+| t_settle_us | <= 2 us | 1.353 | 1.334 | 1.369 |
+| t_fall_us |  | 1.353 | 1.334 | 1.369 |
+| t_rise_us |  | 0.6151 | 0.5646 | 0.6756 |
+| step_fall_v |  | 0.9992 | 0.9978 | 0.9973 |
+| step_rise_v |  | 0.9987 | 0.9974 | 0.9935 |
+| i_bias_ua | <= 10 uA | 6.520 | 6.510 | 6.531 |
+| v_top |  | 1.180 | 1.127 | 1.231 |
+| c_wiring_row_ff |  | 4.862 | 4.862 | 4.862 |
+| c_sel_ff |  | 0.8064 | 0.8666 | 0.7412 |
+| c_row_ff |  | 5.669 | 5.729 | 5.604 |
+| c_added_pf |  | 6.780 | 6.852 | 6.702 |
+| c_line_pf |  | 6.825 | 6.897 | 6.747 |
 
 ### gain
 
 | Figure | Limit | tt | ss/-20 C | ff/85 C |
 |---|---|---|---|---|
-| ratio_err_pct | <= 5 % | 0.02650 | 0.03970 | 0.01010 |
-| ratio_sim |  | 9.599 | 9.536 | 9.785 |
-| ratio_est |  | 9.602 | 9.540 | 9.786 |
-| ratio_node |  | 9.591 | 9.530 | 9.771 |
-| csn_ff |  | 43.30 | 49.04 | 37.46 |
+| ratio_err_pct | <= 5 % | 0.1711 | 0.1304 | 0.2264 |
+| ratio_sim |  | 9.616 | 9.550 | 9.805 |
+| ratio_est |  | 9.600 | 9.538 | 9.783 |
+| ratio_node |  | 9.588 | 9.528 | 9.768 |
+| csn_ff |  | 43.31 | 49.05 | 37.48 |
 | con_ff |  | 372.5 | 418.8 | 329.1 |
 | ctotal_ff |  | 415.8 | 467.8 | 366.6 |
-| csn_ac_ff |  | 43.30 | 49.04 | 37.47 |
+| csn_ac_ff |  | 43.32 | 49.05 | 37.48 |
 | ctotal_ac_ff |  | 415.8 | 467.8 | 366.6 |
-| cg_hg_uv_e |  | 3.179 | 2.821 | 3.650 |
-| cg_lg_uv_e |  | 0.3311 | 0.2958 | 0.3730 |
+| cg_hg_uv_e |  | 3.107 | 2.763 | 3.560 |
+| cg_lg_uv_e |  | 0.3231 | 0.2893 | 0.3631 |
+
+### gainsel
+
+| Figure | Limit | tt | ss/-20 C | ff/85 C | 30 samples at tt |
+|---|---|---|---|---|---|
+| trip_err_pct | <= 2 % | 0.5626 | 0.8438 | 0.3750 | 0.2813 to 0.7499 (30) |
+| right | >= 1 | 1.000 | 1.000 | 1.000 | 1.000 to 1.000 (30) |
 
 ### Wall time
 
 | Bench | Runs | Least s | Median s | Greatest s |
 |---|---|---|---|---|
-| binning | 3 | 2.2 | 2.4 | 2.6 |
-| gain | 3 | 7.2 | 7.2 | 8.2 |
+| binning | 3 | 3.1 | 3.2 | 3.2 |
+| column | 3 | 15.2 | 17.9 | 20.1 |
+| gain | 3 | 10.1 | 10.6 | 10.8 |
+| gainsel | 33 | 5.6 | 7.7 | 9.6 |
 <!-- end of generated figures -->
 
 ## Planted faults
@@ -232,14 +264,14 @@ the project, builds with `make pixel` and runs against one check each.
 
 | Fault | Patch | Must fail | Expected | Figure from the run |
 |---|---|---|---|---|
-| `bin_open_lvs` | the group node's met2 stops below pixel 11's BIN drain | `lvs` | `fj` without one drain in every group | FAULT_BIN_OPEN_LVS |
-| `bin_open_sum` | the same | `spec:binned_sum` | 75 % | FAULT_BIN_OPEN_SUM |
-| `bin_on_lo_lvs` | every BIN gate on its row's LO line | `lvs` | `bin0` to `bin7` without gates | FAULT_BIN_ON_LO_LVS |
-| `bin_on_lo_ratio` | the same | `spec:gain_ratio` | the low-gain node about twice Csn + Con | FAULT_BIN_ON_LO_RATIO |
-| `ref_single_lvs` | the `ibias` reference drawn with one finger | `lvs` | the reference at half its width | FAULT_REF_SINGLE_LVS |
-| `ref_single_bias` | the same | `spec:column_bias` | about 13 uA in each sink | FAULT_REF_SINGLE_BIAS |
-| `cin_on_g2_lvs` | `cin`'s top plate joined to `ct`'s, g1's riser stopped short of it | `lvs` | `cin` on g2 | FAULT_CIN_LVS |
-| `cin_on_g2_branch` | the same | `spec:gain_select_branch_at_corners` | the high-gain sample picked at both sides of the threshold | FAULT_CIN_BRANCH |
+| `bin_open_lvs` | the group node's met2 stops below pixel 11's BIN drain | `lvs` | `fj` without one drain in every group | 323 nets in the layout against 307 |
+| `bin_open_sum` | the same | `spec:binned_sum` | 75 % | 74.8 % to 100 % |
+| `bin_on_lo_lvs` | every BIN gate on its row's LO line | `lvs` | `bin0` to `bin7` without gates | each `lo` port with 8 more gates |
+| `bin_on_lo_ratio` | the same | `spec:gain_ratio` | the low-gain node about twice Csn + Con | 104.0 % to 105.2 % |
+| `ref_single_lvs` | the `ibias` reference drawn with one finger | `lvs` | the reference at half its width | `Xref` W = 5 um in the layout against 10 um |
+| `ref_single_bias` | the same | `spec:column_bias` | about 13 uA in each sink | 13.00 uA to 13.03 uA |
+| `cin_on_g2_lvs` | `cin`'s top plate joined to `ct`'s, g1's riser stopped short of it | `lvs` | `cin` on g2 | g2 with two top plates, g1 with none |
+| `cin_on_g2_branch` | the same | `spec:gain_select_branch_at_corners` | the high-gain sample picked at both sides of the threshold | 0 at every corner |
 
 The figures are those of the CI run named above. Under `bin_open_sum` the calibration, which puts 40 % of its
 charge on pixel 11, reads only 0.6 of its total, and the pattern that puts 85 % on pixel 11 then reads 0.15/0.6 of
