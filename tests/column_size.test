@@ -64,7 +64,7 @@ test column_size-1.4 {no current up to 10 uA that settles is refused} -body {
     }
 } -returnCodes error -result {no bias current up to 10.0 uA settles a 1.0 V step within 1.30 us}
 
-test column_size-1.5 {the fall of the step model is its slew plus its tail, checked by hand at tt} -body {
+test column_size-1.5 {the fall of the step model is its slew plus its tail, as a hand formula gives them at tt} -body {
     set top [::pausize::column::reset_level tt 6.5e-6]
     set caps [::pausize::column::line_cap tt $pixel [expr {$top - 1.0}]]
     set c [dict get $caps total]

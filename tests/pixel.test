@@ -206,4 +206,9 @@ test pixel-6.7 {a level that is not 0 or 1 fails} -body {
     ::pausize::pixel::drive::controls [dict replace $schedule lo1 {{0 0} {500 2}}]
 } -returnCodes error -result {level '2' of 'lo1' is not 0 or 1}
 
+test pixel-6.8 {a line with an edge of its own falls over that edge, and changes 9 ns apart fail at 10 ns} -body {
+    list [::pausize::pixel::drive::control rst0 {{0 1} {200 0} {210 1}} 10.0] \
+        [catch {::pausize::pixel::drive::control rst0 {{0 1} {200 0} {209 1}} 10.0}]
+} -result {{Vrst0 rst0 0 pwl(0 {vdd} 200n {vdd} 210.0n 0 210n 0 220.0n {vdd})} 1}
+
 cleanupTests

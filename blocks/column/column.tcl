@@ -177,30 +177,6 @@ proc ::pausize::column::line::wiring {cell lines} {
     return $result
 }
 
-# Write a control line from {time_ns level} points, level 0 or 1
-proc ::pausize::column::line::control {name points} {
-    set edge $::pausize::pixel::drive::edge_ns
-    lassign [lindex $points 0] start level
-    if {$start != 0} {
-        error "the schedule of '$name' must start at 0 ns"
-    }
-    set pwl [list 0 [expr {$level ? "{vdd}" : 0}]]
-    set previous $level
-    set last 0.0
-    foreach point [lrange $points 1 end] {
-        lassign $point time level
-        if {$time < $last + $edge} {
-            error "points of '$name' at $last ns and $time ns are closer than an edge"
-        }
-        if {$level == $previous} continue
-        lappend pwl ${time}n [expr {$previous ? "{vdd}" : 0}] [expr {$time + $edge}]n \
-            [expr {$level ? "{vdd}" : 0}]
-        set previous $level
-        set last $time
-    }
-    return "V$name $name 0 pwl([join $pwl])"
-}
-
 # Plan every control line of the patch
 #
 # Group row 0 is reset and released; every other group is held at reset so
@@ -254,7 +230,7 @@ proc ::pausize::column::line::circuit {cell design timing plan} {
         }
     }
     dict for {name points} [schedule $cell $timing $plan] {
-        lappend result [control $name $points]
+        lappend result [::pausize::pixel::drive::control $name $points]
     }
     lappend result [::pausize::pixel::drive::instance $cell]
     return $result

@@ -103,12 +103,10 @@ proc ::pausize::column::gainsel::controls {cell} {
             lappend result "V$port $port 0 {vdd}"
         } elseif {$port in $reset_lines} {
             set fall [dict get $release $port]
-            set points [list 0 {{vdd}} ${fall}n {{vdd}} [expr {$fall + $edge}]n 0]
             lassign $second_reset start end
             set delay [expr {$fall - [dict get $release rst0]}]
-            lappend points ${start}n 0 [expr {$start + $edge}]n {{vdd}} \
-                [expr {$end + $delay}]n {{vdd}} [expr {$end + $delay + $edge}]n 0
-            lappend result "V$port $port 0 pwl([join $points])"
+            set points [list {0 1} [list $fall 0] [list $start 1] [list [expr {$end + $delay}] 0]]
+            lappend result [::pausize::pixel::drive::control $port $points $edge]
         } elseif {[string match sel* $port]} {
             lappend result "V$port $port 0 0"
         } else {
@@ -406,6 +404,7 @@ proc ::pausize::column::gainsel::load {root corner cell} {
 proc ::pausize::column::gainsel::main {arguments} {
     variable root
     variable step_ns
+    variable options
     variable figures
     foreach {option value} $arguments {
         switch -- $option {

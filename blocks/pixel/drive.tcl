@@ -28,41 +28,50 @@ proc ::pausize::pixel::drive::supplies {} {
 
 # Control lines from a schedule of {time_ns level} points, level 0 or 1
 #
-# Every line of the group must be scheduled. Each change takes one edge
-# time from its point, so two points of a line must be an edge time apart.
+# Every line of the group must be scheduled.
 proc ::pausize::pixel::drive::controls {schedule} {
     variable lines
-    variable edge_ns
     set result {}
     foreach line $lines {
         if {![dict exists $schedule $line]} {
             error "the schedule has no points for '$line'"
         }
-        set points [dict get $schedule $line]
-        lassign [lindex $points 0] start level
-        if {$start != 0} {
-            error "the schedule of '$line' must start at 0 ns"
-        }
-        set pwl [list 0 [expr {$level ? "{vdd}" : 0}]]
-        set previous $level
-        set last 0.0
-        foreach point [lrange $points 1 end] {
-            lassign $point time level
-            if {$level ni {0 1}} {
-                error "level '$level' of '$line' is not 0 or 1"
-            }
-            if {$time < $last + $edge_ns} {
-                error "points of '$line' at $last ns and $time ns are closer than an edge"
-            }
-            if {$level == $previous} continue
-            lappend pwl ${time}n [expr {$previous ? "{vdd}" : 0}] \
-                [expr {$time + $edge_ns}]n [expr {$level ? "{vdd}" : 0}]
-            set previous $level
-            set last $time
-        }
-        lappend result "V$line $line 0 pwl([join $pwl])"
+        lappend result [control $line [dict get $schedule $line]]
     }
     return $result
+}
+
+# One control line from its {time_ns level} points, level 0 or 1
+#
+# Each change takes one edge time from its point, so two points of a line
+# must be an edge time apart. The edge is the group's unless one is given.
+proc ::pausize::pixel::drive::control {line points {edge ""}} {
+    variable edge_ns
+    if {$edge eq ""} {
+        set edge $edge_ns
+    }
+    lassign [lindex $points 0] start level
+    if {$start != 0} {
+        error "the schedule of '$line' must start at 0 ns"
+    }
+    set pwl [list 0 [expr {$level ? "{vdd}" : 0}]]
+    set previous $level
+    set last 0.0
+    foreach point [lrange $points 1 end] {
+        lassign $point time level
+        if {$level ni {0 1}} {
+            error "level '$level' of '$line' is not 0 or 1"
+        }
+        if {$time < $last + $edge} {
+            error "points of '$line' at $last ns and $time ns are closer than an edge"
+        }
+        if {$level == $previous} continue
+        lappend pwl ${time}n [expr {$previous ? "{vdd}" : 0}] \
+            [expr {$time + $edge}]n [expr {$level ? "{vdd}" : 0}]
+        set previous $level
+        set last $time
+    }
+    return "V$line $line 0 pwl([join $pwl])"
 }
 
 # Column loads: the bias current and the line's capacitance on each column

@@ -133,7 +133,8 @@ SEL's resistance in series. The line's capacitance is 1,204 rows of a wiring all
 wiring of the first patch's line, and SEL's source junction, plus the comparator's input capacitor. The sizing
 takes the least current, on a 0.5 uA grid, for which the slower step of every corner settles within 65 % of the
 2 us limit: 6.5 uA. Two `n2` fingers a line keep 0.15 V over VDSAT at the bottom of the range and 0.05 V at the end
-of the 1 V fall, which lies 0.15 V below the range.
+of the 1 V fall, which lies 0.15 V below the range. The column's design record of the build of commit 42e3a2e
+predicts:
 
 | Figure (design record) | tt | ss/-20 C | ff/85 C |
 |---|---|---|---|
@@ -146,7 +147,7 @@ The comparator is a thick-oxide NMOS pair (`n1` fingers) on a PMOS mirror (`p1`)
 second stage of two `p1` fingers on an `n2` sink, and an output inverter. Its auto-zero switches are PMOS devices
 (0.42 um by 0.5 um), since the inputs sit at about 2.2 V, where an NMOS switch would have under 1 V of gate drive.
 `cin` and `ct` are MiM capacitors of 7 um by 7 um, about 102 fF, whose bottom plates lie on the line and on `vthr`
-and shield the inputs from the devices under them. The record predicts a first-stage gain of 139 and a second-stage
+and shield the inputs from the devices under them. The same record predicts a first-stage gain of 139 and a second-stage
 gain of 195 at tt, so 68 uV at the line swing the second stage over half the supply, and 319 uV of sampled noise at
 the line. The cell is 18.5 um wide, the column pitch, and 17.7 um tall.
 
@@ -165,7 +166,7 @@ a capacitor: for each of the 1,196 rows, the line's extracted wiring over its 8 
 foot's own nets, plus one SEL device's capacitance from an AC run at the line's two levels. Both hold every group
 but the one under test at reset, so that no node floats. `column` judges each line less its selected pixel's own
 drift, the sense node scaled by the line's step over the sense nodes' step, because the photodiode's leak at
-85 C moves a held sense node by about 0.5 mV/us. `gainsel` runs its decks with a charge tolerance of 0.01 fC, since
+85 C moves a held sense node by about 0.5 mV/us (an operating point of the photodiode alone, about 20 pA at 1.45 V). `gainsel` runs its decks with a charge tolerance of 0.01 fC, since
 the default of 10 fC moved the reset level of the line by up to 2 mV between conversions.
 
 The `gain` transient carries a second, dark copy of the group, and each step is read against it, so that the leakage of the floating nodes drops out: a probe of the bench without the copy, on the
