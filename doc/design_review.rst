@@ -3,9 +3,10 @@ Design review
 
 This table holds every finding against the integrator plan and the pixel readout plan, from the first review of the
 architecture, the second review of the plan, the review of the loop change and the review of the start-up change, and
-the findings of the project's own work on the integrator, the pixel group and the column readout, with the fix and
-the test or sign-off run that covers it. The numbers follow the architecture's own review. A finding whose part is not built yet names the work that will add its coverage, and its row
-stays on ``signoff/pending`` until then.
+the findings of the project's own work on the integrator, the pixel group, the column readout and the datasheets,
+with the fix and the test or sign-off run that covers it. The numbers follow the architecture's own review. A finding
+whose part is not built yet names the work that will add its coverage, and its row stays on ``signoff/pending`` until
+then.
 
 Findings of the first review
 ----------------------------
@@ -946,6 +947,25 @@ ngspice deck where the row says so.
      - minor
      - The auto-zero switches are PMOS devices with an active-low ``azb``.
      - Row ``gain_select_branch``.
+
+Findings of the datasheet corrections
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Missing conditions: clocks stopped in power-down, LO low before the reset sample, ``gain_db`` read in phase 1,
+       ``ibias`` matched like the benches' mirror.
+     - serious
+     - The documents state them.
+     - No bench. ``gainsel`` lowers LO before its reset sample.
 
 Predicted and measured unity-gain frequency
 -------------------------------------------

@@ -149,14 +149,15 @@ Every switch is a transmission gate sized so that its time constant with the cap
 1 ns at every corner, with the MiM capacitance of that corner and 0.2 pF more for the plate's wiring and the
 switches' junctions.
 
-While `pd` is high, every bias line and branch node is clamped to its rail and the `ibias` branch is open, and the block
-draws a few nanoamperes of leakage. After a power-down the lines must charge again before the OTA settles. A latch
-(`wake`) is set while `pd` is high and cleared when `rst` falls, and while it is set each line is cut from its branch
-and fed by a start-up branch of its own, which mirrors its reference branch at eight times the current into eight
-times the diode fingers, so that the line charges at 16 uA to the level of its reference. Hold `rst` high for 0.6 us after `pd`
-falls. A conversion's own reset leaves the lines alone, because cutting the start-up branches disturbs the reference
-nodes for some tens of nanoseconds. The latch may power up in either state, so assert `pd` once after the supply comes
-up. `doc/power.md` gives the sequence and the figures with the runs that made them.
+While `pd` is high, every bias line and branch node is clamped to its rail and the `ibias` branch is open, and the
+block draws a few nanoamperes of leakage with the clocks stopped. After a power-down the lines must charge again
+before the OTA settles. A latch (`wake`) is set while `pd` is high and cleared when `rst` falls, and while it is set
+each line is cut from its branch and fed by a start-up branch of its own, which mirrors its reference branch at eight
+times the current into eight times the diode fingers, so that the line charges at 16 uA to the level of its
+reference. Hold `rst` high for 0.6 us after `pd` falls. A conversion's own reset leaves the lines alone, because
+cutting the start-up branches disturbs the reference nodes for some tens of nanoseconds. The latch may power up in
+either state, so assert `pd` once after the supply comes up. `doc/power.md` gives the sequence and the figures with
+the runs that made them.
 
 While `rst` is high, Ci is shorted and the output is pulled to `vcm`, because the 8 uA of phase 1 cannot slew the
 output back by 1 V. Opening the reset switches kicks the output and the summing node by about 110 mV (a probe of the
@@ -199,7 +200,7 @@ The benches are run by the sign-off on the extracted netlist.
 
 | Bench | Figures |
 |---|---|
-| `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage |
+| `openloop` (`blocks/integrator/openloop.sp`) | `gain_db`, the least open-loop gain at 10 Hz with the output held at 1.3 V, 1.8 V and 2.3 V by a DC-only loop, and `ugf_mhz` and `pm_deg`, the unity-gain frequency and phase margin with the phase 2 load and a 0.25 pF next stage. `gain_db` is read in phase 1, with the bank off and each held line at its branch level. In phase 2, as the integrator runs, the gain is lower, so budget the loop with the specification's 70 dB |
 | `settle` (`blocks/integrator/settle.tcl`) | `t_settle_ns`, the later of the times at which the output last leaves the band of +/- 1 mV around its end value, after a 1 V step up and then down, each in a phase 2 held for 197 ns, timed from the 50 % point of `phi2`; `i_active_ua`, the mean `vdd` current over ten 10 MHz cycles of alternating steps; `i_clock_ua` and `i_select_ua`, the mean current that the clock and reset drivers and the `daca` and `dacb` drivers deliver over the same cycles; and `kick_vbn_mv`, `kick_vbnc_mv` and `kick_vbpc_mv`, the largest excursion of each bias line in phase 2 |
 | `noise` (`blocks/integrator/noise.tcl`) | `vn_in_uv`, the noise per sample at the input: `.noise` across Ci of the phase 2 network with each closed switch replaced by its probed on-resistance, divided by Cs/Ci, with kT/Cs of the sampling added; `vn_out_uv`, the same at the output; and the three largest contributors |
 | `power` (`blocks/integrator/power.tcl`) | `i_off_na`, the mean `vdd` current from 1.5 us to 2.5 us of a run that is active until `pd` rises at 0.5 us, with the clocks stopped and the reference source on; and `t_wake_us`, from the fall of `pd` to the end of the first phase 2 after which every end-of-phase output lies within 1 mV of the same instance's own final value, with `rst` held high for 0.6 us and a 1 V step in every cycle after it. It prints the time at which each held line comes within 1 mV of its final level |

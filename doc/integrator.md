@@ -26,7 +26,7 @@ the clean-clone CI run of commit 2fd4e52 on 2 cores, which ended `SIGNOFF OPEN` 
 | `vin` | input | 0.3 V to 3.0 V | signal to integrate, sampled in phase 1 from a source of up to 2 kOhm |
 | `vrefp`, `vrefn` | input | 1.725 V, 0.875 V | DAC references, 0.85 V apart |
 | `vcm` | input | 1.3 V | level of the summing node and of the output after reset |
-| `ibias` | input | 2 uA into the block | reference current from the chip's bias generator, taken from a current source |
+| `ibias` | input | 2 uA into the block | reference current from the chip's bias generator, taken from a current source as well matched as the benches' PMOS mirror (W 5 um, L 8 um), because the supply current follows it |
 | `phi1`, `phi1_n`, `phi1d`, `phi1d_n` | input | 3.3 V swing | phase 1 clocks and their complements |
 | `phi2`, `phi2_n`, `phi2d`, `phi2d_n` | input | 3.3 V swing | phase 2 clocks and their complements |
 | `daca`, `dacb` | input | 3.3 V logic | DAC selects of the two halves of Cs |
@@ -37,7 +37,9 @@ the clean-clone CI run of commit 2fd4e52 on 2 cores, which ended `SIGNOFF OPEN` 
 ## Operating sequence
 
 Bring the supply up and assert `pd` once. The start-up latch inside the block can come up in either state, and `pd`
-sets it. While `pd` is high the block draws a few nanoamperes, and the clocks may stop.
+sets it. While `pd` is high and the clocks are stopped, the block draws a few nanoamperes. Stop the clocks in
+power-down, in either phase, because while they run the switches keep moving charge between `vin` and the
+references.
 
 When `pd` falls, keep the clocks running and hold `rst` high for 0.6 us. During that reset each held bias line is
 charged by a start-up branch of its own at 16 uA. The end of this reset clears the latch, and from then on the
@@ -74,8 +76,13 @@ means that the figure is printed for information and gates nothing.
 
 The clock and reset drivers deliver `i_clock_ua` to the block on top of the supply current `i_active_ua`: 39.6 uA
 beside 53.0 uA at tt. The select lines of the reference switches are charged from `phi2d` and `phi2d_n`, so their
-charge is part of `i_clock_ua`. `daca` and `dacb` are held in that run, and the 0.85 uA that their drivers deliver
-is the charge that the switching select lines couple back through the gates of the select logic.
+charge is part of `i_clock_ua`. `i_active_ua` is measured with `daca` and `dacb` held, and the 0.85 uA that their
+drivers deliver is the charge that the switching select lines couple back through the gates of the select logic.
+Each change of a select draws charge from `vdd` through the select inverters, so a conversion that switches them
+draws more.
+
+`gain_db` in the `openloop` table is read in phase 1, with the bank off and each held line at its branch level. In
+phase 2, as the integrator runs, the gain is lower, so budget the loop with the specification's 70 dB.
 
 The `trust` table gives the GBW twice: `gbw_predicted_mhz` is the design record's gm1/(2 pi CL) with the wiring of
 `vout` and the summing node read back from the extracted netlist, and `gbw_prelayout_mhz` the same with the first

@@ -148,4 +148,4 @@ A separate middle reference was rejected. Its error times the input-dependent co
 
 ## Limits of the model
 
-The model takes in the halves of Cs, Ci and the dead band of each threshold. It leaves out finite OTA gain, incomplete settling, charge injection, the mismatch of the second integrator's capacitors and noise. Before the second integrator is sized, the model must take in the first integrator's extracted DC gain and its settling error at the end of each phase, and the loop must be checked again over the full input range.
+The model takes in the halves of Cs, Ci and the dead band of each threshold. It leaves out finite OTA gain, incomplete settling, charge injection, the mismatch of the second integrator's capacitors and noise. Before the second integrator is sized, the model must take in the first integrator's extracted DC gain in phase 2, as it runs, and its settling error at the end of each phase, and the loop must be checked again over the full input range.

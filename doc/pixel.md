@@ -55,11 +55,11 @@ The sense node is the n side of the photodiode. Reset puts it at `vrst`, and col
 larger signal gives a lower column voltage. Reset a pixel with `rst`, its row's BIN and LO high. When `rst` and BIN
 fall, the sense node and the overflow node hold the reset level.
 
-In full resolution, read the high-gain sample with LO low, so that the charge sits on the sense node alone, then raise
-LO and read the low-gain sample, where the sense node and the overflow node share it. Then reset and read the two
-reset levels. During integration LO may sit at an intermediate level so that charge beyond the high-gain range spills
-onto C1, and RST at an intermediate level so that the shared junction drains to `vrst`. These intermediate levels are
-not benched yet.
+In full resolution, read the high-gain sample with LO low, so that the charge sits on the sense node alone, then
+raise LO and read the low-gain sample, where the sense node and the overflow node share it. Then reset and read the
+two reset levels, the high-gain one after LO falls again. During integration LO may sit at an intermediate level so
+that charge beyond the high-gain range spills onto C1, and RST at an intermediate level so that the shared junction
+drains to `vrst`. These intermediate levels are not benched yet.
 
 In binning mode, hold both rows' LO and BIN high after the reset. The charge of the four pixels then shares the four
 sense nodes, the four overflow nodes and the shared junction, and you read it through any one follower of the group.
@@ -74,19 +74,23 @@ sense nodes, the four overflow nodes and the shared junction, and you read it th
 ### Row readout and gain select
 
 Each line's comparator compares the high-gain sample with the same pixel's reset sample, taken after it, less the
-threshold. With `azb` low, each input of the comparator's pair is closed on its own drain, so the input
-capacitors `cin` (from the line) and `ct` (from `vthr`) store the high-gain sample and the pair's offset. Raise
-`azb`, read the low-gain sample, reset the pixel and wait for the reset sample. The line's rise from the high-gain
-sample to the reset level then reaches the pair through `cin`. Step `vthr` up by the threshold step, which reaches
-the other input through `ct`. `lg` goes high, for the low-gain sample, when the line rose by more than the
-threshold step. The outputs are static and hold while the inputs are held.
+threshold. With `azb` low, each input of the comparator's pair is closed on its own drain, so the input capacitors
+`cin` (from the line) and `ct` (from `vthr`) store the high-gain sample and the pair's offset. Raise `azb`, read the
+low-gain sample, reset the pixel, lower LO and wait for the reset sample. The line's rise from the high-gain sample
+to the reset level then reaches the pair through `cin`. Step `vthr` up by the threshold step, which reaches the other
+input through `ct`. `lg` goes high, for the low-gain sample, when the line rose by more than the threshold step. The
+outputs are static and hold while the inputs are held.
 
 | Step | `azb` | `vthr` | Line |
 |---|---|---|---|
 | high-gain sample, 2 us after the charge | low | 0 V | high-gain level |
-| low-gain sample, then reset and release | high | 0 V | low-gain level, then reset level |
+| low-gain sample, then reset, release and LO low | high | 0 V | low-gain level, then reset level |
 | reset sample, 2 us after the release | high | 0 V | reset level |
 | decision, 0.3 us after the step | high | 0.6744 V | reset level |
+
+Lower LO after the release and before the reset sample, so that the reset sample carries the same LO edge as the
+high-gain sample. With LO still high at the reset sample, the comparator picks the low-gain sample below the
+threshold.
 
 The threshold is 80 % of the high-gain range, a drop of 0.8 V of the sense node from its reset level. The step
 on `vthr` is the line's drop for that sense node drop at tt, 0.6744 V, from a DC run of the schematic follower,

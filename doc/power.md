@@ -1,17 +1,18 @@
 # Power-down and wake-up of the first integrator
 
-In power-down the integrator draws 2.6 nA to 4.4 nA over the corners and at most 2.8 nA over 30 mismatch samples
-at tt, against 100 nA. After `pd` falls, the output settles 0.80 us later at every corner and in every sample,
-against 2 us. Every figure in this document comes from the extracted layout in the sign-off of the clean-clone CI
-run of commit e15eee3 unless a run of its own is named.
+In power-down, with the clocks stopped, the integrator draws 2.6 nA to 4.4 nA over the corners and at most 2.8 nA
+over 30 mismatch samples at tt, against 100 nA. After `pd` falls, the output settles 0.80 us later at every corner
+and in every sample, against 2 us. Every figure in this document comes from the extracted layout in the sign-off of
+the clean-clone CI run of commit e15eee3 unless a run of its own is named.
 
 ## Power-down
 
 While `pd` is high, every bias line and branch node is clamped to its rail (`vbn`, `vbr`, `vbnc` and `vbncr` to
-`vss`, `vbpc`, `vbpr` and the mirror node `x` to `vdd`), and the `ibias` branch is open. The clamps hold whatever
-level the clocks stop at, so you may stop the clocks in either phase. The chip's bias generator keeps running, and
-the source that feeds `ibias` stops when its drain rises to `vdd`. What remains is leakage, which still decays
-through the window of the off current, 1 us after `pd` rises.
+`vss`, `vbpc`, `vbpr` and the mirror node `x` to `vdd`), and the `ibias` branch is open. `pd` does not gate the
+switch drives. Stop the clocks in power-down, because while they run the switches keep moving charge between `vin`
+and the references. Either phase will do, because the clamps hold whatever level the clocks stop at. The chip's bias
+generator keeps running, and the source that feeds `ibias` stops when its drain rises to `vdd`. What remains is
+leakage, which still decays through the window of the off current, 1 us after `pd` rises.
 
 ## Start-up of the held lines
 
@@ -47,7 +48,7 @@ phase 2 of a conversion (design review, finding W2).
 | Step | What you drive |
 |---|---|
 | Supply up | Assert `pd` once. The latch may come up in either state, and `pd` sets it. |
-| Power-down | Raise `pd`. The clocks may stop in either phase. |
+| Power-down | Raise `pd` and stop the clocks, in either phase. |
 | Wake-up | Raise `rst`, then release `pd` with the clocks running, and hold `rst` high for 0.6 us after `pd` falls. |
 | Each conversion | Reset Ci with a 30 ns pulse of `rst` that ends at least 20 ns before `phi2` rises. The start-up branches stay off. |
 
